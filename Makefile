@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# Makefile    ALSIB netlists, benches and sign-off
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+SEED   ?= 7
+TRIM   ?=
+
+CONFIG   := signoff/alsib.toml
+CORNERS  := tt ss_m40_1v62 ff_85_1v98
+CELLS    := alsib_pump alsib_divider alsib_tapsel alsib_comp alsib_ctrl
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist symbols rtl pump trim startup iout offset divider offset-codes \
+        extract model datasheet unit test clean check-corner check-seed
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+symbols:
+	$(PYTHON) xschem/make_symbols.py xschem
+
+netlist: $(NETLISTS)
+
+# xschem writes into a scratch folder and the netlist is moved only when it
+# holds its .subckt, so a failed run leaves no half-written file behind.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@test -f "$(XSCHEMRC)" || { echo "error: PDK_ROOT does not hold the sky130A xschemrc"; exit 1; }
+	@mkdir -p "$(HOME)/.xschem" build/xschem build/xschem/tmp.$*
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem/tmp.$* $< >build/xschem/tmp.$*/xschem.log 2>&1 || { cat build/xschem/tmp.$*/xschem.log; exit 1; }
+	@grep -qi '^\.subckt $* ' build/xschem/tmp.$*/$*.spice || { echo "error: xschem wrote no .subckt $* for $<"; exit 1; }
+	@mv build/xschem/tmp.$*/$*.spice $@ && rm -rf build/xschem/tmp.$*
+
+# ----------------------------------------------------------------------------
+# Benches at one corner
+# ----------------------------------------------------------------------------
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+
+check-seed:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "error: SEED must be a whole number, not '$(SEED)'"; exit 2;; esac
+
+pump startup iout offset divider: check-corner netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@.$(CORNER)
+
+trim: check-corner check-seed netlist rtl
+	signoff sim $(CONFIG) trim --corner $(CORNER) --seed $(SEED) --out build/signoff/trim.$(CORNER)
+
+# offset at codes 0, 16 and 31, without mismatch (a recorded run, not in CI)
+offset-codes: check-corner netlist
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at trim=0,16,31 --out build/signoff/offset-codes.$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Trim logic
+# ----------------------------------------------------------------------------
+
+RTL_VVP := build/rtl/alsib_trim_sar.vvp
+
+rtl: $(RTL_VVP)
+
+$(RTL_VVP): rtl/alsib_trim_sar.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@.tmp $< && mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Not built yet
+# ----------------------------------------------------------------------------
+
+extract:
+	@echo "error: the layout of alsib_pump is not drawn yet, so there is nothing to extract"; exit 1
+
+model:
+	@echo "error: the real-number model is not built yet"; exit 1
+
+datasheet:
+	@echo "error: the datasheet is not built yet"; exit 1
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test: netlist unit
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
