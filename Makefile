@@ -63,13 +63,28 @@ offset-codes: check-corner netlist
 # Trim logic
 # ----------------------------------------------------------------------------
 
-RTL_VVP := build/rtl/alsib_trim_sar.vvp
+RTL_VVP    := build/rtl/alsib_trim_sar.vvp
+SAR_TB     := tests/sar/trip_comparator.sv tests/sar/alsib_trim_sar_tb.sv
+SAR_TB_VVP := build/sar/alsib_trim_sar_tb.vvp
+
+.PHONY: sar-unit
 
 rtl: $(RTL_VVP)
 
 $(RTL_VVP): rtl/alsib_trim_sar.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@.tmp $< && mv $@.tmp $@
+
+$(SAR_TB_VVP): rtl/alsib_trim_sar.sv $(SAR_TB)
+	@mkdir -p build/sar
+	iverilog -g2012 -Wall -o $@.tmp $^ && mv $@.tmp $@
+
+# The bench stops with a fatal error on any miss. Its summary is read as
+# well, so a run that ends early without printing one also fails.
+sar-unit: $(SAR_TB_VVP)
+	vvp -n $(SAR_TB_VVP) >build/sar/sar-unit.log; status=$$?; cat build/sar/sar-unit.log; \
+	  test $$status -eq 0 && grep -q '^failures = 0$$' build/sar/sar-unit.log \
+	    && grep -q '^reset_unknowns = 0$$' build/sar/sar-unit.log
 
 # ----------------------------------------------------------------------------
 # Not built yet
@@ -88,10 +103,10 @@ datasheet:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit:
+unit: sar-unit
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: netlist unit
+test: netlist rtl unit
 	signoff run $(CONFIG)
 
 clean:

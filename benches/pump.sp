@@ -1,0 +1,61 @@
+ALSIB pump bench
+* ----------------------------------------------------------------------------
+* pump.sp    Whole macro, pump-down and regulation into 100 pF
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/alsib.spice
+.include $ROOT/spice/alsib_trim_code.spice
+
+* supplies
+vsup  vdd_src 0 {vdd}
+rsup  vdd_src vdd 0.5
+vrefs vref_src 0 {vref}
+rref  vref_src vref 100
+
+* clock and enable
+vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+xclk  clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+ven   en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+xen   en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+
+* committed trim code on the pins
+vt4 t4_src 0 'vdd*(floor(trim_code/16) - 2*floor(trim_code/32))'
+vt3 t3_src 0 'vdd*(floor(trim_code/8)  - 2*floor(trim_code/16))'
+vt2 t2_src 0 'vdd*(floor(trim_code/4)  - 2*floor(trim_code/8))'
+vt1 t1_src 0 'vdd*(floor(trim_code/2)  - 2*floor(trim_code/4))'
+vt0 t0_src 0 'vdd*(trim_code           - 2*floor(trim_code/2))'
+rt4 t4_src trim4 1k
+rt3 t3_src trim3 1k
+rt2 t2_src trim2 1k
+rt1 t1_src trim1 1k
+rt0 t0_src trim0 1k
+
+* macro
+xdut vdd 0 vref clk en trim4 trim3 trim2 trim1 trim0 vbb cmp alsib
+
+* load: switch gates and their leakage
+cload vbb 0 100p
+iload 0 vbb 20u
+xcmp  cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
+
+.ic v(vbb)=0
+.tran 0.1n 4.01u
+
+.save v(vbb) v(xdut.gclk) v(en) i(vsup) i(vrefs)
+
+* supply power in regulation
+.meas tran vdd_a   avg i(vsup)  from=2.505u to=4.005u
+.meas tran vref_a  avg i(vrefs) from=2.505u to=4.005u
+.meas tran power_uw param='-1e6*(vdd*vdd_a + vref*vref_a)'
+.meas tran trim_code param='trim_code'
+
+* Without the quit, batch mode runs the transient a second time.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pump.dat v(vbb) v(xdut.gclk) v(en)
+quit
+.endc
+
+.end

@@ -1,0 +1,108 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst    Findings against the ALSIB plan and their cover
+   ----------------------------------------------------------------------------
+
+=============================
+ALSIB design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was designed, by working cases through it by hand. Each finding below was fixed in the plan. The last column names the row, bench or recorded run that covers it in this project. A cover marked pending is listed in the pending list of the sign-off configuration until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The search ends on the highest code whose trip lies at or above the forced level, so the level lands up to one step above it. With the force error and the latency rise of the same sign, the level reaches 27 to 30 mV from -1.000 V at the extreme corners.
+     - serious
+     - The search adds one code at the end, held at 31. The level budget carries each term with its sign.
+     - Icarus test of alsib_trim_sar over all 32 trip codes, both ends and the final increment (``make sar-unit``, in CI); trim row at tt; level row at every corner
+   * - DR-2
+     - Two anti-phase clocks switch the core in the wrong order. A gap with both phases low leaves a discharge PMOS on while its node is pushed down, and the output current falls to 43 to 87 uA at the slow corner.
+     - serious
+     - Six drive phases with the order of the gate nodes fixed against the main nodes.
+     - iout row at ss_m40_1v62, -40 and 85 C; own row iout_offstate, the charge through switches that should be off
+   * - DR-3
+     - With the load on during the force, VBB sits 22 mV above -1.000 V and the search finds code 13. 1 kOhm into 100 pF needs 0.7 us to settle.
+     - serious
+     - The load is off during the force and on at release; the search starts at least 0.7 us after the force.
+     - trim bench and trim row at tt
+   * - DR-4
+     - Kickback lands on INP alone while INN sits on VSS, so the offset changes by about 9 mV of level between corners at codes away from 16.
+     - serious
+     - INN is fed through a replica of the selected path.
+     - own row untrimmed_level at every corner; ``make offset-codes`` at tt (codes 0, 16, 31), recorded in the comparator note; level row at every corner
+   * - DR-5
+     - A PMOS-input StrongARM clocked by CLK evaluates on the falling edge, after the clock gate's latch has closed, so every event becomes two bursts.
+     - moderate
+     - The comparator has its own clock inverter and evaluates at the rising edge.
+     - own row burst_length (longest burst in regulation, at most one period); ripple row at every corner
+   * - DR-6
+     - At cap low the pump gives 98.6 uA at ss, while the top of the capacitor band gives 4.63 pC bursts at ff.
+     - moderate
+     - Main capacitors of 2.23 to 2.33 pF; corner ratio 2.1; eta at 1.98 V from an iout run at ff_85_1v98.
+     - iout row; ripple row at ff_85_1v98; iout run at ff_85_1v98 recorded in the pump note
+   * - DR-7
+     - The string's body capacitance makes a step on VBB move the tap by 0.45 of it instead of 0.545.
+     - moderate
+     - Speed-up capacitors sized with the body capacitance included.
+     - own row divider_step at every corner; level and ripple rows
+   * - DR-8
+     - An unregistered EN edge at the latch's closing edge takes, skips or cuts the first burst.
+     - moderate
+     - EN is registered on the rising edge of CLK before the and2.
+     - pump bench with EN at 5 ns; the run with EN at 10 ns is not made yet (pending)
+   * - DR-9
+     - With the transfer p-well on VBB, each transfer forward-biases the p-well junction, which in silicon is the emitter of a parasitic NPN drawing from VDD.
+     - moderate
+     - Each transfer p-well follows the lower of its two terminals through a cross-coupled pair.
+     - own row pwell_bias in the pump bench
+   * - DR-10
+     - The plan listed 6 PMOS in the core where the reference has MP1 to MP8.
+     - moderate
+     - The core has 2 transfer NMOS, 8 PMOS and 6 capacitors.
+     - schematic netlist of alsib_pump; LVS once drawn (pending)
+   * - DR-11
+     - CI time was given without counting runs, and the offset ramp took half of it.
+     - moderate
+     - Runs are counted; the offset ramp covers +/-75 mV in 1.5 us.
+     - CI wall time and bench CPU times in the README
+   * - DR-12
+     - The divider's current is worst cold at res low, not hot.
+     - minor
+     - The budget names res low at -40 C.
+     - own row divider_current at every corner, ss_m40_1v62 among them
+
+2. Second review
+================
+
+A second reading of the plan and the specification gave the cases below. Nothing was simulated for them before they were entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR-1
+     - The level and ripple rows are judged on the schematic pump, so layout strays that raise the ripple from 51 to 62 mV would pass CI.
+     - serious
+     - The drawn pump gets its own analog configuration with the level, ripple and iout rows on the extracted core, and those runs join the CPU count.
+     - not built yet: the pump is not drawn (pending)
+   * - SR-2
+     - The pump bench holds a committed TRIM code, which need not be the code that the search finds at typical. A stale or hand-picked code could pass the level row at every corner.
+     - moderate
+     - Own rows trim_found and trim_committed, and a goal that fails unless the two codes are equal.
+     - goal trim_code_mismatch
