@@ -1,0 +1,124 @@
+# alsib_trim_sar: trim search
+
+## 1. Design
+
+alsib_trim_sar is the production trim search of ALSIB. With the pump disabled and VBB forced to -1.000 V, it drives the macro's TRIM[4:0] pins and reads CMP, and finds the code whose trip level sits just below the forced level. It runs on the rising edge of the 50 MHz CLK, half a period after the falling edge on which the macro registers CMP.
+
+The search sets each bit from the MSB down. Every change of code restarts a count, and CMP is read on the 16th rising edge after the change, so the decision that is read was taken 15 periods after the tap moved. The trial bit is kept where CMP = 0 and cleared where CMP = 1, which ends on the highest code whose trip lies at or above the forced level. One code is then added, so the trip lies up to one step below the forced level and the latency rise in regulation brings the highest point of VBB back towards -1.000 V. A result of 30 or less takes the increment, and 31 is held.
+
+The logic is 20 flip-flops and about 100 gates after generic synthesis in Yosys, with an asynchronous active-low reset on every register.
+
+## 2. Ports
+
+The ports are listed below. In the testbench and in ngspice they are wired in this order, because d_cosim maps Icarus ports by declaration order.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | CLK at 50 MHz, rising edge for every register |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| start | input | 1 | A search starts when start is high in IDLE |
+| cmp | input | 1 | The macro's CMP, 1 when VBB is above the trip of the current code |
+| trim | output | 5 | Code on the TRIM pins, MSB first |
+| done | output | 1 | The code is final, held until the next search starts |
+| out_of_range | output | 1 | The forced level lies outside the trip range (Section 4) |
+
+## 3. Registers and states
+
+The registers and their reset values are listed below.
+
+| Register | Reset | Function |
+|---|---|---|
+| state | IDLE | Search state |
+| trim | 16 | Code on the pins, the nominal code after reset |
+| trial | 0 | One-hot trial bit |
+| count | 0 | Periods since the last change of code |
+| done | 0 | Search finished |
+| out_of_range | 0 | Result at an end of the range |
+
+The states are listed below. A read happens on the edge where count reaches 15.
+
+| State | Action | Next |
+|---|---|---|
+| IDLE | Holds the code. When start is high, sets code 16 and trial bit 4, and clears done and out_of_range | SEARCH |
+| SEARCH | On each read, keeps or clears the trial bit and sets the next one. After bit 0, writes the final code and raises done | SEARCH, VERIFY or FINISHED |
+| VERIFY | Entered with code 0 when every bit was cleared. On the read, writes 1 if CMP = 0, else holds 0 and raises out_of_range | FINISHED |
+| FINISHED | Holds the code and done | IDLE when start is low |
+
+Start is a level, so a tester can hold it high. The search then runs once and stays in FINISHED, and a new search needs start to fall and rise again. A search takes 80 periods (1.60 us at 50 MHz) from the edge that samples start, or 96 periods (1.92 us) when it checks code 0.
+
+## 4. Ends of the range
+
+Code 0 is never a trial of a five-bit search, so a search that clears every bit has only shown that code 1 trips below the forced level. It then sets code 0 and reads CMP once more. A search that keeps every bit has read CMP = 0 at code 31, so the forced level lies at or below the trip of code 31 by an unknown amount. The outcomes are listed below, where c is the highest code whose trip lies at or above the forced level.
+
+| Forced level | Final code | out_of_range | Periods |
+|---|---|---|---|
+| Above the trip of code 0 (less negative than about -0.880 V) | 0 | 1 | 96 |
+| c = 0 | 1 | 0 | 96 |
+| c = 1 to 30 | c + 1 | 0 | 80 |
+| At or below the trip of code 31 (about -1.120 V or lower) | 31 | 1 | 80 |
+
+A part that ends with out_of_range high cannot be trimmed to the specification's level and should be rejected by the tester.
+
+## 5. Verification
+
+### 5.1 Logic testbench
+
+`make sar-unit` runs the Icarus testbench in tests/sar around a behavioural comparator. The comparator evaluates on the rising edge and registers on the falling edge as the macro does. It gives the wrong answer while the code has stood for fewer than 15 periods, so a search that reads CMP before the 16th edge after a change finds the wrong code. The checks are listed below.
+
+| Check | Cases |
+|---|---|
+| Final code, including the increment and both ends | Trip code -1 (level above code 0) and 0 to 31 upwards, then 31 to -1 downwards in steps of 4 with a reset before each search |
+| out_of_range | Every search |
+| Periods between changes of code, at least 16 | Every search |
+| Periods to done, 80 or 96 | Every search |
+| Code and done held while start stays high, and after it falls | Every search |
+| Reset values and no unknown output | Every period from the first reset on, with start and CMP unknown during reset, a reset in the middle of a search, and start held high through the release of reset |
+
+The testbench prints failures, codes_found (distinct final codes checked) and reset_unknowns, and ends in a fatal error on any miss. The run with Icarus 13 gave failures = 0, codes_found = 32 and reset_unknowns = 0. Mutants of the logic that read CMP one period early, drop the increment, skip the check of code 0, invert CMP, leave done out of reset or lose out_of_range at code 31 each fail it.
+
+### 5.2 Trim bench
+
+benches/trim.sp runs the tester's procedure on the whole macro at schematic level, with alsib_trim_sar inside ngspice through d_cosim (Icarus, build/rtl/alsib_trim_sar.vvp). CLK reaches the macro through an hd clkbuf_2 from a source with 100 ps edges. Each TRIM pin is driven through 1 kOhm by a bridge with 0.5 ns edges, and CMP drives an hd inv_1 as the search's own input would. The bridges switch at VDD/2 with 10 ps delay, and the search's outputs follow the clock by 300 ps. The sequence is listed below. Rising clock edges lie at 10 ns + k x 20 ns.
+
+| Time | Event |
+|---|---|
+| 0 | VBB forced to -1.000 V through 1 kOhm into 100 pF from the operating point, with EN low and the load off |
+| 2 to 100 ns | Reset |
+| 760 ns | Start raised, sampled at 770 ns |
+| 2.37 us | Search done (2.69 us when code 0 is checked) |
+| 2.800 us | Code read from the TRIM pins |
+| 2.815 us | EN raised, 5 ns after a rising edge |
+| 2.820 us | 20 uA load ramped on over 10 ns |
+| 2.825 us | Force released |
+| 3.5 to 5.0 us | level_v, the highest VBB |
+
+The bench prints code and level_v.
+
+## 6. Results
+
+The figures below are from the schematic at tt, 1.8 V and 27 C, without mismatch, from `signoff sim signoff/alsib.toml trim --corner tt --out build/signoff/trim`. `make trim CORNER=tt SEED=7` gave the same figures. The run took 184 s of CPU in ngspice.
+
+| Figure | Value | Limit |
+|---|---|---|
+| code | 16 | 0 to 31 |
+| level_v | -0.99331 V | -1.025 to -0.975 V |
+
+A copy of the same deck that also saved the tap, CMP and GCLK showed the search below. The trips of codes 8, 12, 14 and 15 lie at or above the forced level and that of code 16 below it, so the search ended on 15 and added one.
+
+| Code read | Tap less replica at the decision | CMP | Bit |
+|---|---|---|---|
+| 16 | +3.35 mV | 1 | 4 cleared |
+| 8 | -24.08 mV | 0 | 3 kept |
+| 12 | -11.89 mV | 0 | 2 kept |
+| 14 | -4.91 mV | 0 | 1 kept |
+| 15 | -1.00 mV | 0 | 0 kept |
+
+Note that VBB sat at -0.9935 V during the search, so the force error was +6.5 mV against the +1.6 mV of the level budget. A 1.2 us copy that also saved the current of VREF found 1.5 uA through the divider, so the other 5.0 uA into the force came from the disabled pump, the only other path to VBB. The code found therefore trims to a level about 5 mV above the one budgeted. This current depends on the pump's history. With the force stepped from 0 V (Section 7), VBB sat at -0.9983 to -0.9991 V during the search and the pump passed almost none. In the same copy, the macro regulated from the release on, with 13 bursts and 29.8 mV of ripple between 3.5 and 5.0 us.
+
+## 7. Failures met
+
+Force stepped at time 0. The first bench stepped the force from 0 V at time 0 and started the search 0.76 us later, as the 1 kOhm into 100 pF settling suggests. On a copy of the signoff deck with every cell as a schematic, cut at 2.9 us, the search found code 14, against code 16 with the force on from the operating point. The divider's speed-up capacitors hold the taps about 5 mV off for some microseconds after a 1 V step on VBB, while the 0.7 us wait covers only VBB itself. A direct ngspice run of the divider schematic alone at tt, with VBB stepped from 0 to -1 V through 1 kOhm into 100 pF, left tap 16 off by 5.2 mV at 1 us, 2.3 mV at 5 us and 0.3 mV at 15 us. The bench now applies the force from the operating point, which stands for a tester that holds the force for at least 15 us before the search.
+
+Reset from time 0. With reset low from time 0, Icarus saw no falling edge, and TRIM stayed unknown (0.9 V from the output bridge) until the first clock edge at 10 ns. The bench now lowers reset at 1 ns.
+
+Unknown-output check. The first reset check flagged known outputs as unknown on every period, because `$isunknown` on a concatenation returns 1 in Icarus 13 even when every bit is known. The testbench now uses a reduction XOR compared with `1'bx`.
