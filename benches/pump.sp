@@ -38,16 +38,45 @@ cload vbb 0 100p
 iload 0 vbb 20u
 xcmp  cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 
+* device stress and p-well bias probes
+* Probes only: each B source drives its own node and nothing else.
+bvdev vdev_probe 0 v='max(max(max(max(abs(v(xdut.xpump.n6)-v(xdut.xpump.n1)), abs(v(xdut.xpump.n6)-v(vbb))),
++ max(abs(v(xdut.xpump.n6)-v(xdut.xpump.pw1)), abs(v(xdut.xpump.n5)-v(xdut.xpump.n2)))),
++ max(max(abs(v(xdut.xpump.n5)-v(vbb)), abs(v(xdut.xpump.n5)-v(xdut.xpump.pw2))),
++ max(abs(v(vbb)-v(xdut.xpump.pw1)), abs(v(vbb)-v(xdut.xpump.pw2))))),
++ max(max(max(abs(v(xdut.xpump.n1)-v(xdut.xpump.pw1)), abs(v(xdut.xpump.n2)-v(xdut.xpump.pw2))),
++ max(abs(v(xdut.xpump.n1)-v(vbb)), abs(v(xdut.xpump.n2)-v(vbb)))),
++ max(max(abs(v(xdut.xpump.n6)-v(xdut.xpump.n5)), abs(v(xdut.xpump.n3)-v(xdut.xpump.n1))),
++ max(abs(v(xdut.xpump.n4)-v(xdut.xpump.n2)), abs(v(xdut.xpump.n3)-v(xdut.xpump.n4))))))'
+bvdev2 vdev2_probe 0 v='max(max(max(max(abs(v(xdut.xpump.n3)-v(vdd)), abs(v(xdut.xpump.n4)-v(vdd))),
++ max(abs(v(xdut.xpump.n3)-v(vbb)), abs(v(xdut.xpump.n4)-v(vbb)))),
++ max(max(abs(v(xdut.xpump.n3)), abs(v(xdut.xpump.n4))),
++ max(abs(v(xdut.xpump.n1)-v(vdd)), abs(v(xdut.xpump.n2)-v(vdd))))),
++ max(max(abs(v(xdut.xpump.pw1)-v(vdd)), abs(v(xdut.xpump.pw2)-v(vdd))),
++ max(abs(v(vbb)-v(vdd)), abs(v(vbb)))))'
+bpwell pwell_probe 0 v='max(max(v(xdut.xpump.pw1)-v(xdut.xpump.n1), v(xdut.xpump.pw1)-v(vbb)),
++ max(v(xdut.xpump.pw2)-v(xdut.xpump.n2), v(xdut.xpump.pw2)-v(vbb)))'
+
+* output and pump nodes start discharged
 .ic v(vbb)=0
+.ic v(xdut.xpump.n1)=0 v(xdut.xpump.n2)=0 v(xdut.xpump.n3)=0 v(xdut.xpump.n4)=0
++ v(xdut.xpump.n5)=0 v(xdut.xpump.n6)=0 v(xdut.xpump.pw1)=0 v(xdut.xpump.pw2)=0
+
 .tran 0.1n 4.01u
 
-.save v(vbb) v(xdut.gclk) v(en) i(vsup) i(vrefs)
+.save v(vbb) v(xdut.gclk) v(en) i(vsup) i(vrefs) v(vdev_probe) v(vdev2_probe) v(pwell_probe)
 
 * supply power in regulation
 .meas tran vdd_a   avg i(vsup)  from=2.505u to=4.005u
 .meas tran vref_a  avg i(vrefs) from=2.505u to=4.005u
 .meas tran power_uw param='-1e6*(vdd*vdd_a + vref*vref_a)'
 .meas tran trim_code param='trim_code'
+
+* device stress and p-well bias
+.meas tran vdev_a max v(vdev_probe)
+.meas tran vdev_b max v(vdev2_probe)
+.meas tran vdev_max_v param='max(vdev_a, vdev_b)'
+.meas tran pwell_fwd_v max v(pwell_probe)
 
 * Without the quit, batch mode runs the transient a second time.
 .control
