@@ -49,7 +49,7 @@ check-corner:
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "error: SEED must be a whole number, not '$(SEED)'"; exit 2;; esac
 
-pump startup iout offset divider: check-corner netlist
+pump startup iout offset divider pump_alone: check-corner netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@.$(CORNER)
 
 trim: check-corner check-seed netlist rtl

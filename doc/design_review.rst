@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was designed, by working cases through 
      - The plan listed 6 PMOS in the core where the reference has MP1 to MP8.
      - moderate
      - The core has 2 transfer NMOS, 8 PMOS and 6 capacitors.
-     - schematic netlist of alsib_pump; LVS once drawn (pending)
+     - schematic netlist of alsib_pump; LVS once drawn (pending). The first cut holds N5 and N6 low with the NMOS pair MN3 and MN4 in place of MP5 to MP8, for the reason given in the pump note, so the core has 4 PMOS. That change waits for its own review (pending).
    * - DR-11
      - CI time was given without counting runs, and the offset ramp took half of it.
      - moderate

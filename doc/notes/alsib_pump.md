@@ -88,7 +88,7 @@ The forward bias of a transfer p-well peaks at the first fall of N1 after a star
 |---|---|---|---|---|
 | Peak forward bias at 10 ps (V) | 0.479 | 0.460 | 0.456 | 0.445 |
 
-The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. It has no row in the sign-off configuration, and its figures below come from `signoff sim CONFIG pump_alone --corner CORNER` with a configuration that adds only that bench.
+The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. It has no row in the sign-off configuration, and its figures below come from `make pump_alone CORNER=...`, which runs `signoff sim signoff/alsib.toml pump_alone`.
 
 | Figure | ss, -40 C | tt, 27 C | ff, 85 C |
 |---|---|---|---|
@@ -108,7 +108,7 @@ With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every o
 
 ## 7. Open items
 
+- The boost of N5 and N6 by the NMOS pair MN3 and MN4, in place of MP5 to MP8 of the reference, changes the core of the plan and has not had a design review of its own.
 - Layout is not drawn, so the well areas, the deep n-well capacitance and the wire loads are estimates.
 - The forward-bias margin is 21 mV at the first edge of a pump-down at ss, -40 C.
-- The whole-macro pump bench must start the pump nodes at 0 V and add the probes of the iout bench, with `xpump.` read as `xdut.xpump.`.
 - At 1.98 V the gate of MP1 reaches 5.42 V to its n-well if VBB is pumped to -1.48 V without regulation. The limit holds while VBB stays above about -1.5 V.
