@@ -14,7 +14,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist symbols rtl pump trim startup iout offset divider offset-codes \
+.PHONY: all netlist schematics rtl pump trim startup iout offset divider offset-codes \
         extract model datasheet unit test clean check-corner check-seed
 
 all: netlist
@@ -23,8 +23,12 @@ all: netlist
 # Schematics
 # ----------------------------------------------------------------------------
 
-symbols:
+# generated schematics and symbols, rewritten from their scripts
+schematics:
 	$(PYTHON) xschem/make_symbols.py xschem
+	$(PYTHON) xschem/alsib_pump.py xschem
+	$(PYTHON) xschem/alsib_divider.py xschem
+	$(PYTHON) xschem/alsib_tapsel.py xschem
 
 netlist: $(NETLISTS)
 
