@@ -14,8 +14,8 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl pump trim startup iout offset divider offset-codes \
-        extract model datasheet unit test clean check-corner check-seed
+.PHONY: crossings enable-timing all netlist schematics rtl pump trim startup iout offset divider offset-codes \
+        extract model datasheet unit test clean check-corner check-seed check-trim
 
 all: netlist
 
@@ -42,6 +42,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' build/xschem/tmp.$*/$*.spice || { echo "error: xschem wrote no .subckt $* for $<"; exit 1; }
 	@mv build/xschem/tmp.$*/$*.spice $@ && rm -rf build/xschem/tmp.$*
 
+xschem/%.sch:
+	@echo "error: the schematic $@ is missing, so its netlist cannot be made"; exit 1
+
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
@@ -53,7 +56,15 @@ check-corner:
 check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "error: SEED must be a whole number, not '$(SEED)'"; exit 2;; esac
 
-pump startup iout offset divider pump_alone: check-corner netlist
+check-trim:
+	@case "$(TRIM)" in '') ;; *[!0-9]*) echo "error: TRIM must be a code from 0 to 31, not '$(TRIM)'"; exit 2;; \
+	  *) [ "$(TRIM)" -le 31 ] || { echo "error: TRIM must be a code from 0 to 31, not '$(TRIM)'"; exit 2; };; esac
+
+# TRIM=N holds another code on the pins in place of the committed one
+pump startup: check-corner check-trim netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TRIM),--at trim_code=$(TRIM)) --out build/signoff/$@.$(CORNER)
+
+iout offset divider pump_alone: check-corner netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@.$(CORNER)
 
 trim: check-corner check-seed netlist rtl
@@ -115,3 +126,15 @@ test: netlist rtl unit
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+
+# shortest block benches at the crossed corners
+crossings: netlist
+	signoff sim benches/crossings.toml iout divider offset -j 4 --out build/signoff/crossings
+
+# pump bench with EN rising at the clock gate's closing edge
+enable-timing: netlist
+	signoff sim $(CONFIG) pump --corner tt,ss_m40_1v62,ff_85_1v98 --at t_enable=10n -j 3 --out build/signoff/enable-timing

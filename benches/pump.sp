@@ -13,9 +13,13 @@ vrefs vref_src 0 {vref}
 rref  vref_src vref 100
 
 * clock and enable
+* EN rises 5 ns after a rising clock edge, while the clock gate's latch is
+* open. The recorded run of enable timing moves it to the latch's closing
+* edge with --at t_enable=10n.
+.param t_enable = 5n
 vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 xclk  clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
-ven   en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ven   en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 0.1n} {vdd})
 xen   en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * committed trim code on the pins
@@ -62,13 +66,13 @@ bpwell pwell_probe 0 v='max(max(v(xdut.xpump.pw1)-v(xdut.xpump.n1), v(xdut.xpump
 .ic v(xdut.xpump.n1)=0 v(xdut.xpump.n2)=0 v(xdut.xpump.n3)=0 v(xdut.xpump.n4)=0
 + v(xdut.xpump.n5)=0 v(xdut.xpump.n6)=0 v(xdut.xpump.pw1)=0 v(xdut.xpump.pw2)=0
 
-.tran 0.1n 4.01u
+.tran 0.1n 4.02u
 
 .save v(vbb) v(xdut.gclk) v(en) i(vsup) i(vrefs) v(vdev_probe) v(vdev2_probe) v(pwell_probe)
 
 * supply power in regulation
-.meas tran vdd_a   avg i(vsup)  from=2.505u to=4.005u
-.meas tran vref_a  avg i(vrefs) from=2.505u to=4.005u
+.meas tran vdd_a   avg i(vsup)  from={t_enable + 2.5u} to={t_enable + 4.0u}
+.meas tran vref_a  avg i(vrefs) from={t_enable + 2.5u} to={t_enable + 4.0u}
 .meas tran power_uw param='-1e6*(vdd*vdd_a + vref*vref_a)'
 .meas tran trim_code param='trim_code'
 

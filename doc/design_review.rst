@@ -35,11 +35,11 @@ The plan was reviewed before any circuit was designed, by working cases through 
      - With the load on during the force, VBB sits 22 mV above -1.000 V and the search finds code 13. 1 kOhm into 100 pF needs 0.7 us to settle.
      - serious
      - The load is off during the force and on at release; the search starts at least 0.7 us after the force.
-     - trim bench and trim row at tt
+     - trim bench and trim row at tt. The divider's taps settle from a 1 V step with a time constant of about 4.9 us, so 0.7 us after a stepped force the search found code 14. The bench applies the force from the operating point, as a tester does that holds it for at least 15 us (trim search note).
    * - DR-4
      - Kickback lands on INP alone while INN sits on VSS, so the offset changes by about 9 mV of level between corners at codes away from 16.
      - serious
-     - INN is fed through a replica of the selected path.
+     - INN is fed through a replica of the selected path. The five-switch replica of the plan still left codes 0 and 31 off by up to +40 and -25 mV, so SENSE_REF comes from a full copy of the string and the tree with both ends on VSS (tap selector note).
      - own row untrimmed_level at every corner; ``make offset-codes`` at tt (codes 0, 16, 31), recorded in the comparator note; level row at every corner
    * - DR-5
      - A PMOS-input StrongARM clocked by CLK evaluates on the falling edge, after the clock gate's latch has closed, so every event becomes two bursts.
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, by working cases through 
      - An unregistered EN edge at the latch's closing edge takes, skips or cuts the first burst.
      - moderate
      - EN is registered on the rising edge of CLK before the and2.
-     - pump bench with EN at 5 ns; the run with EN at 10 ns is not made yet (pending)
+     - pump bench with EN at 5 ns; ``make enable-timing``, the pump bench with EN at 10 ns at three corners, recorded in the README (no GCLK pulse under 10.0 ns)
    * - DR-9
      - With the transfer p-well on VBB, each transfer forward-biases the p-well junction, which in silicon is the emitter of a parasitic NPN drawing from VDD.
      - moderate

@@ -16,7 +16,41 @@ ALSIB is a negative gate-bias generator for the antenna switch of a 2.4 GHz radi
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes from `signoff run signoff/alsib.toml`, the run that CI makes, unless the row names another run. A dash marks a corner at which the row is not run.
+
+| Row | Limit | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|---|
+| Regulates (function_tt, function) | 1 | 1 | 1 | 1 |
+| Level, least negative point of VBB, code 16 (V) | -1.025 to -0.975 | -1.0017 | -0.9997 | -1.0076 |
+| Ripple (mV) | at most 60 (stretch 30) | 31.2 | 22.9 | 42.2 |
+| Pump-down, 0 to -0.900 V (us) | at most 2 | 0.416 | 0.599 | 0.317 |
+| Supply power, 20 uA load (uW) | at most 200 | 81.6 | - | - |
+| Output current at -1.000 V, -40 and 85 C (uA) | at least 80 | - | 101.3 and 97.5 | - |
+| Start-up, supplies ramped over 1 us (us) | at most 3 | 1.24 | 1.53 | 1.07 |
+| Trimmed level, search through d_cosim (V) | -1.025 to -0.975 | -0.9929 (code 16) | - | - |
+| Untrimmed level, sigma of 30 mismatch samples (mV) | at most 33.33 | 10.9 | - | - |
+| Untrimmed level at code 16, no mismatch (mV) | -1025 to -975 | -999.0 | -998.5 | -999.4 |
+| Divider current, VBB at -1.02 V (uA) | at most 2 | 1.52 | 1.86 | 1.28 |
+| Tap step against 0.545 of a VBB step | 0.5396 to 0.5505 | 0.5431 | 0.5428 | 0.5492 |
+| Highest g5v0d10v5 device voltage (V) | at most 5.5 | 4.59 | 4.23 | 4.98 |
+| Transfer p-well forward bias (V) | at most 0.5 | 0.418 | 0.407 | 0.431 |
+| Longest burst in regulation (periods) | at most 1 | 1 | 1 | 1 |
+| Charge through switches that should be off (%) | at most 5 | - | 0.000002 and 0.038 | - |
+
+The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone, the peak is 0.479 V at ss_m40_1v62 and -40 C (the pump note, Section 5), so the margin there is 21 mV.
+
+The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
+
+The CPU time of each bench in that run is listed below. The whole run took 417 s of wall time on 8 cores.
+
+| Bench | Runs | CPU each (s) | CPU in all (min) |
+|---|---|---|---|
+| pump | 3 corners | 175 to 197 | 9.3 |
+| startup | 3 corners | 166 to 171 | 8.4 |
+| trim | tt | 254 | 4.2 |
+| iout | ss_m40_1v62 at -40 and 85 C | 20 | 0.7 |
+| offset | 30 samples at tt and 3 corners without mismatch | 48 to 63 | 29.8 |
+| divider | 3 corners | 1 | 0.0 |
 
 ## 2. Set-up
 
@@ -55,3 +89,21 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | signoff/ | alsib.toml, the locked limits alsib.limits.toml and the pending list |
 | tests/ | Unit tests of the measurement code, the trim search's Icarus test |
 | doc/ | design_review.rst and one note a block under notes/ |
+
+## 5. Recorded runs outside CI
+
+Each block's shortest bench was run once at the corners where the specification's ranges cross, with `make crossings` (configuration benches/crossings.toml, schematic). Every figure met its row there, and the results are listed below. The passive corner is named after the transistor corner (rc_high is res and cap high).
+
+| Figure | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low | Limit |
+|---|---|---|---|---|---|
+| iout_ua (uA) | 173.1 | 126.2 | 127.6 | 171.1 | at least 80 |
+| offstate_pct (%) | 0.0000001 | 0.315 | 0.0000016 | 0.070 | at most 5 |
+| vdev_max_v, pump alone (V) | 4.88 | 4.16 | 4.21 | 4.82 | at most 5.5 |
+| pwell_fwd_v, pump alone (V) | 0.451 | 0.396 | 0.452 | 0.441 | at most 0.5 |
+| current_ua, divider (uA) | 1.86 | 1.28 | 1.39 | 1.71 | at most 2 |
+| step_ratio, divider | 0.5428 | 0.5492 | 0.5488 | 0.5431 | 0.5396 to 0.5505 |
+| level_mv, code 16, no mismatch (mV) | -998.6 | -999.3 | -997.1 | -998.8 | -1025 to -975 |
+
+The offset at codes 0, 16 and 31 (`make offset-codes CORNER=tt`) is recorded in the comparator note, Section 5.
+
+The pump bench was also run with EN rising at 10 ns, the closing edge of the clock gate's latch (`make enable-timing`, schematic). EN was taken at the rising edge of 20 ns at every corner, the first GCLK pulse rose at 30.4 ns (tt), 30.7 ns (ss_m40_1v62) and 30.4 ns (ff_85_1v98), and no GCLK pulse in the run was shorter than 10.0 ns. Level, ripple and burst length equal those of the normal run, and pump-down took 0.411, 0.594 and 0.312 us from EN.
