@@ -10,7 +10,7 @@ ALSIB design review findings
 1. Findings
 ===========
 
-The plan was reviewed before any circuit was designed, by working cases through it by hand. Each finding below was fixed in the plan. The last column names the row, bench or recorded run that covers it in this project. A cover marked pending is listed in the pending list of the sign-off configuration until it is built.
+The findings below were raised against the plan before any circuit was designed, from cases worked by hand, and each was fixed in the plan. The last column names the row, bench or recorded run that covers it in this project. A cover marked pending is listed in the pending list of the sign-off configuration until it is built.
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,13 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | Longest burst in regulation (periods) | at most 1 | 1 | 1 | 1 |
 | Charge through switches that should be off (%) | at most 5 | - | 0.000002 and 0.038 | - |
 
+The plot below is drawn by doc/plots/plot_pump.py from the pump bench's run at tt in that run. VBB is pumped down in 0.42 us, and in regulation every decision to pump passes exactly one GCLK pulse. Each burst starts with a rise of VBB of about 1.4 mV within 12 ns (1.35 to 1.45 mV at the three corners), before the first transfer pulls it down, and that rise sets the least negative point.
+
+![Pump bench at tt](doc/plots/pump_tt.png)
+
 The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone, the peak is 0.479 V at ss_m40_1v62 and -40 C (the pump note, Section 5), so the margin there is 21 mV.
+
+The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly, and it lies outside the level band for the first 4 to 8 us at tt (the divider note, Section 5). That case is open in the pending list.
 
 The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
 
