@@ -43,19 +43,19 @@ The plot below is drawn by doc/plots/plot_pump.py from the pump bench's run at t
 
 The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone, the peak is 0.479 V at ss_m40_1v62 and -40 C (the pump note, Section 5), so the margin there is 21 mV.
 
-The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly, and it lies outside the level band for the first 4 to 8 us at tt (the divider note, Section 5). That case is open in the pending list.
+The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly. At tt its highest point is 33 mV above -1.000 V between 4 and 6 us after the ramp starts, outside the level band, and 14 mV above between 10 and 12 us (the divider note, Section 5). That case is open in the pending list.
 
 The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
 
-The CPU time of each bench in that run is listed below. The whole run took 417 s of wall time on 8 cores.
+The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 497 s of wall time on 8 cores in a clean clone with an empty HOME, 494 s of it in `signoff run`, against the plan's aim of 30 minutes.
 
-| Bench | Runs | CPU each (s) | CPU in all (min) |
+| Bench | Runs | Each (s) | In all (CPU-min) |
 |---|---|---|---|
-| pump | 3 corners | 175 to 197 | 9.3 |
-| startup | 3 corners | 166 to 171 | 8.4 |
-| trim | tt | 254 | 4.2 |
-| iout | ss_m40_1v62 at -40 and 85 C | 20 | 0.7 |
-| offset | 30 samples at tt and 3 corners without mismatch | 48 to 63 | 29.8 |
+| pump | 3 corners | 201 to 223 | 10.6 |
+| startup | 3 corners | 183 to 192 | 9.4 |
+| trim | tt | 326 | 5.4 |
+| iout | ss_m40_1v62 at -40 and 85 C | 22 to 24 | 0.8 |
+| offset | 30 samples at tt and 3 corners without mismatch | 53 to 81 | 36.0 |
 | divider | 3 corners | 1 | 0.0 |
 
 ## 2. Set-up
@@ -76,7 +76,7 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | Target | Action |
 |---|---|
 | `make pump CORNER=ss_m40_1v62` | Whole macro into 100 pF and 20 uA, 4 us of pump-down and regulation |
-| `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim |
+| `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim. SEED selects the mismatch draw of rows that have samples. The trim row itself runs without mismatch, so SEED does not move it until the trimmed-level row over mismatch is built (pending). |
 | `make startup`, `make iout`, `make offset`, `make divider` | The other benches at one corner |
 | `make offset-codes CORNER=tt` | Offset at codes 0, 16 and 31 without mismatch, a recorded run outside CI |
 | `make sar-unit` | Self-checking Icarus test of the trim search |
