@@ -64,15 +64,6 @@ xsw31 N1_15 VSS T[31]  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 .save v(T[16]) v(VBB) i(vref)
 .tran 0.2n 510n
 
-.meas tran current_ua find par('-1e6*i(vref)') at=190n
-.meas tran tap_before find v(T[16]) at=199n
-.meas tran vbb_before find v(VBB)   at=199n
-.meas tran tap_early  find v(T[16]) at=211n
-.meas tran vbb_early  find v(VBB)   at=211n
-.meas tran tap_late   find v(T[16]) at=501n
-.meas tran vbb_late   find v(VBB)   at=501n
-.meas tran step_early param='(tap_early-tap_before)/(vbb_early-vbb_before)'
-.meas tran step_late  param='(tap_late-tap_before)/(vbb_late-vbb_before)'
-.meas tran step_ratio param='abs(step_early-6/11) > abs(step_late-6/11) ? step_early : step_late'
+.include $ROOT/benches/divider_measure.inc
 
 .end

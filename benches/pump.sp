@@ -71,9 +71,8 @@ bpwell pwell_probe 0 v='max(max(v(xdut.xpump.pw1)-v(xdut.xpump.n1), v(xdut.xpump
 .save v(vbb) v(xdut.gclk) v(en) i(vsup) i(vrefs) v(vdev_probe) v(vdev2_probe) v(pwell_probe)
 
 * supply power in regulation
-.meas tran vdd_a   avg i(vsup)  from={t_enable + 2.5u} to={t_enable + 4.0u}
-.meas tran vref_a  avg i(vrefs) from={t_enable + 2.5u} to={t_enable + 4.0u}
-.meas tran power_uw param='-1e6*(vdd*vdd_a + vref*vref_a)'
+.include $ROOT/benches/pump_power.inc
+
 .meas tran trim_code param='trim_code'
 
 * device stress and p-well bias

@@ -42,8 +42,6 @@ xcmp  cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 
 .save v(vbb)
 
-.meas tran startup_s when v(vbb)=-0.9 fall=1
-.meas tran startup_us param='1e6*startup_s'
-.meas tran vbb_end_v find v(vbb) at=4u
+.include $ROOT/benches/startup_measure.inc
 
 .end

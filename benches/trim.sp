@@ -3,7 +3,7 @@ ALSIB trim bench
 * trim.sp    Tester's trim search and release on the whole macro
 * ----------------------------------------------------------------------------
 
-.include spice/alsib.spice
+.include $ROOT/spice/alsib.spice
 
 * ============================================================================
 * Procedure
@@ -86,10 +86,6 @@ rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
 
-* code on the pins
-bcode code 0 v = 16*(v(trim4) > {0.5*vdd}) + 8*(v(trim3) > {0.5*vdd})
-+ + 4*(v(trim2) > {0.5*vdd}) + 2*(v(trim1) > {0.5*vdd}) + (v(trim0) > {0.5*vdd})
-
 * ============================================================================
 * Run and figures
 * ============================================================================
@@ -98,7 +94,6 @@ bcode code 0 v = 16*(v(trim4) > {0.5*vdd}) + 8*(v(trim3) > {0.5*vdd})
 
 .save v(vbb) v(code)
 
-.meas tran code    find v(code) at={t_read}
-.meas tran level_v max v(vbb) from=3.5u to=5u
+.include $ROOT/benches/trim_measure.inc
 
 .end

@@ -90,10 +90,10 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 |---|---|
 | xschem/ | Leaf schematics, generated symbols and the scripts that type out the regular ones |
 | spice/ | Macro top alsib.spice and the committed trim code |
-| benches/ | ngspice decks and the pump bench's measurement script |
+| benches/ | ngspice decks, their measure includes and the pump bench's measurement script |
 | rtl/ | alsib_trim_sar.sv |
 | signoff/ | alsib.toml, the locked limits alsib.limits.toml and the pending list |
-| tests/ | Unit tests of the measurement code, the trim search's Icarus test |
+| tests/ | Unit tests of the measurement code (known-answer decks in tests/cases), of the make arguments and of the generated schematics, and the trim search's Icarus test |
 | doc/ | design_review.rst and one note a block under notes/ |
 
 ## 5. Recorded runs outside CI
