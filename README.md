@@ -47,15 +47,15 @@ The loop has no linear amplifier. It is a pulse-skipping regulator, so its stabi
 
 The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
 
-The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 497 s of wall time on 8 cores in a clean clone with an empty HOME, 494 s of it in `signoff run`, against the plan's aim of 30 minutes.
+The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 500 s of wall time on 8 cores in a clean clone with an empty HOME, 497 s of it in `signoff run`, against the plan's aim of 30 minutes.
 
 | Bench | Runs | Each (s) | In all (CPU-min) |
 |---|---|---|---|
-| pump | 3 corners | 201 to 223 | 10.6 |
-| startup | 3 corners | 183 to 192 | 9.4 |
-| trim | tt | 326 | 5.4 |
-| iout | ss_m40_1v62 at -40 and 85 C | 22 to 24 | 0.8 |
-| offset | 30 samples at tt and 3 corners without mismatch | 53 to 81 | 36.0 |
+| pump | 3 corners | 212 to 222 | 10.9 |
+| startup | 3 corners | 207 | 10.3 |
+| trim | tt | 298 | 5.0 |
+| iout | ss_m40_1v62 at -40 and 85 C | 27 to 31 | 1.0 |
+| offset | 30 samples at tt and 3 corners without mismatch | 55 to 78 | 34.7 |
 | divider | 3 corners | 1 | 0.0 |
 
 ## 2. Set-up
