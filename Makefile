@@ -14,7 +14,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: crossings enable-timing all netlist schematics rtl pump trim startup iout offset divider offset-codes \
+.PHONY: crossings enable-timing startup-settling pwell-fine all netlist schematics rtl pump trim startup iout offset divider offset-codes \
         extract model datasheet unit test clean check-corner check-seed check-trim
 
 all: netlist
@@ -138,3 +138,11 @@ crossings: netlist
 # pump bench with EN rising at the clock gate's closing edge
 enable-timing: netlist
 	signoff sim $(CONFIG) pump --corner tt,ss_m40_1v62,ff_85_1v98 --at t_enable=10n -j 3 --out build/signoff/enable-timing
+
+# level after start-up, followed to 6 and 12 us at tt
+startup-settling: netlist
+	signoff sim $(CONFIG) startup --corner tt --at t_stop=6u,12u -j 2 --out build/signoff/startup-settling
+
+# pump alone at a 10 ps step, for the peak forward bias of the p-wells
+pwell-fine: netlist
+	signoff sim $(CONFIG) pump_alone --corner tt,ss_m40_1v62,ff_85_1v98 --at tstep=10p -j 3 --out build/signoff/pwell-fine

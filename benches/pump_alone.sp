@@ -40,7 +40,9 @@ bvdev3 vdev_all 0 v='max(v(vdev_probe), v(vdev2_probe))'
 .ic v(vbb)=0 v(xpump.n1)=0 v(xpump.n2)=0 v(xpump.n3)=0 v(xpump.n4)=0 v(xpump.n5)=0
 + v(xpump.n6)=0 v(xpump.pw1)=0 v(xpump.pw2)=0
 
-.tran 0.05n 1.5u
+* make pwell-fine reruns it at a 10 ps step, which the p-well peak needs
+.param tstep = 0.05n
+.tran {tstep} 1.5u
 
 .save v(vbb) v(vdev_all) v(pwell_probe)
 

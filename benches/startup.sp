@@ -38,7 +38,9 @@ iload 0 vbb 20u
 xcmp  cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 
 .ic v(vbb)=0
-.tran 0.1n 4u
+* t_stop is raised by make startup-settling to follow the level after start-up
+.param t_stop = 4u
+.tran 0.1n {t_stop}
 
 .save v(vbb)
 

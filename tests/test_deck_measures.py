@@ -93,6 +93,8 @@ class Startup(unittest.TestCase):
         # the later rise back through -0.900 V must not count
         found = figures("startup_ramp.sp")
         self.assertAlmostEqual(found["startup_us"], 1.45, delta=0.001)
+        # the peak of -0.85 V at 1.9 us lies before the last 2 us of the run
+        self.assertAlmostEqual(found["vbb_last_max_v"], -0.92, delta=1e-3)
 
     def test_never_reached_gives_no_time(self):
         self.assertNotIn("startup_us", figures("startup_never.sp"))

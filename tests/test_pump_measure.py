@@ -76,6 +76,21 @@ class Measure(unittest.TestCase):
             self.assertAlmostEqual(figures["level_v"], -0.970, delta=1e-3)
             self.assertAlmostEqual(figures["ripple_mv"], 60.0, delta=1.0)
 
+    def test_spikes_outside_the_window_do_not_count(self):
+        # the window is 2.5 to 4.0 us after EN (5 ns): 2.505 to 4.005 us
+        base = sawtooth(-1.030, -0.990, 0.3e-6)
+        for spike in (2.45e-6, 4.05e-6):
+            vbb = lambda moment, spike=spike: -0.900 if abs(moment - spike) < 5e-9 else base(moment)
+            figures = pump_measure.measure(*run_of([2.6e-6, 3.0e-6, 3.4e-6], [1, 1, 1], vbb), VDD)
+            self.assertAlmostEqual(figures["level_v"], -0.990, delta=1e-3, msg=spike)
+            self.assertEqual(figures["regulating"], 1, spike)
+
+    def test_bursts_outside_the_window_do_not_count(self):
+        figures = pump_measure.measure(*run_of([2.40e-6, 2.6e-6, 3.0e-6, 4.05e-6], [5, 1, 1, 4],
+                                               sawtooth(-1.030, -0.990, 0.3e-6)), VDD)
+        self.assertEqual(figures["bursts"], 2)
+        self.assertEqual(figures["burst_periods"], 1)
+
     def test_too_few_bursts_is_not_regulating(self):
         figures = pump_measure.measure(*run_of([2.6e-6, 3.0e-6], [1, 1], sawtooth(-1.030, -0.990, 0.3e-6)), VDD)
         self.assertEqual(figures["regulating"], 0)
@@ -109,6 +124,11 @@ class Edges(unittest.TestCase):
     def test_bursts_split_at_one_and_a_half_periods(self):
         edges = [0.0, 20e-9, 40e-9, 100e-9, 200e-9, 220e-9]
         self.assertEqual([len(group) for group in bursts(edges, PERIOD)], [3, 1, 2])
+
+    def test_one_skipped_period_splits_a_burst(self):
+        # 40 ns apart is a skipped period, so two bursts; a doubled period would join them
+        self.assertEqual([len(group) for group in bursts([0.0, 40e-9, 80e-9], PERIOD)], [1, 1, 1])
+        self.assertEqual(pump_measure.PERIOD, 20e-9)
 
 
 class Table(unittest.TestCase):

@@ -5,6 +5,7 @@ Start-up measure where VBB never reaches -0.900 V
 
 vbb vbb 0 pwl(0 0 1u -0.8 4u -0.8)
 
-.tran 1n 4u
+.param t_stop = 4u
+.tran 1n {t_stop}
 .include $ROOT/benches/startup_measure.inc
 .end

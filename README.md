@@ -41,9 +41,9 @@ The plot below is drawn by doc/plots/plot_pump.py from the pump bench's run at t
 
 ![Pump bench at tt](doc/plots/pump_tt.png)
 
-The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone, the peak is 0.479 V at ss_m40_1v62 and -40 C (the pump note, Section 5), so the margin there is 21 mV.
+The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone (`make pwell-fine`, schematic), the peak is 0.474 V at ss_m40_1v62, 0.451 V at tt and 0.455 V at ff_85_1v98, so the margin at the slow corner is 26 mV.
 
-The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly. At tt its highest point is 33 mV above -1.000 V between 4 and 6 us after the ramp starts, outside the level band, and 14 mV above between 10 and 12 us (the divider note, Section 5). That case is open in the pending list.
+The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly. At tt its highest point is 33 mV above -1.000 V between 4 and 6 us after the ramp starts, outside the level band, and 14 mV above between 10 and 12 us (`make startup-settling`, the divider note, Section 5). That case is open in the pending list.
 
 The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
 

@@ -73,7 +73,7 @@ The recorded run of `make offset-codes CORNER=tt` is listed below. It was run as
 | 16 | -1000.00 mV | -998.99 | +1.01 |
 | 31 | -1124.86 mV | -1122.00 | +2.91 |
 
-The decision time and current below are from direct ngspice runs of the comparator alone, with the inputs through 15 kOhm and 20 fF, CLK through an hd clkbuf_1 and DEC loaded by alsib_ctrl and 5 fF. The input flips between +1 mV and -1 mV every period. The decision time runs from the rising edge of CLK at the comparator to DEC at VDD/2.
+The decision time and current below are from ngspice runs of the comparator alone on scratch decks that are not kept in the project, so no committed run repeats them, with the inputs through 15 kOhm and 20 fF, CLK through an hd clkbuf_1 and DEC loaded by alsib_ctrl and 5 fF. The input flips between +1 mV and -1 mV every period. The decision time runs from the rising edge of CLK at the comparator to DEC at VDD/2.
 
 | Corner | Decision time | Supply current |
 |---|---|---|
@@ -89,4 +89,4 @@ Simulator tolerance. The first offset runs without mismatch gave -17.3 mV at ff_
 
 Kickback cancelling devices. While the replica still matched the middle code only, a PMOS of 7 / 0.5 on each input, with source and drain on CLK_B, was tried to take back the charge that the input pair throws onto the inputs. At tt it brought codes 0 and 31 from +23 mV to +1.3 and +1.5 mV, but ss_m40_1v62 gave +38 and +40 mV and ff_85_1v98 gave -23 and -25 mV, because the swing of CLK_B does not track that of the tail over the corners. The devices were removed, and the selector's replica was made a full copy of the path instead.
 
-Offset sigma near the target. With input devices of 4 / 0.5 (2 um2), the comparator alone gave an offset sigma of 7.8 mV over 20 seeds, too close to the 8 mV of the budget. The input pair was made 6 / 0.5, which gave 6.5 mV and a decision time of 1.74 ns at ss_m40_1v62.
+Offset sigma near the target. With input devices of 4 / 0.5 (2 um2), the comparator alone (scratch deck, not kept) gave an offset sigma of 7.8 mV over 20 seeds, too close to the 8 mV of the budget. The input pair was made 6 / 0.5, which gave 6.5 mV and a decision time of 1.74 ns at ss_m40_1v62.

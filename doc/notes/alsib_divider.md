@@ -56,4 +56,4 @@ Note that the taps settle with the time constant of the 13.5 pF on the 362 kOhm 
 
 Speed-up capacitors sized as a lumped divider. The first cut set the two capacitors (4.3 pF together) with the string's body capacitance lumped at T[16]. In a direct ngspice run of the divider alone at tt, a 45 mV step on VBB moved T[16] by 0.567 of it after 1.5 ns, which sagged to 0.514 at 200 ns and then crept back over microseconds. The body capacitance is distributed along the string, so it takes its charge from T[16] over about 100 ns rather than at once. The capacitors were made three times larger, so that this charge moves T[16] less, and the VBB side was given the extra charge in the ratio 19:15. The step now stays within 1% of 6/11 from 10 ns on.
 
-Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. VBB crosses -0.900 V at 1.24 us at tt, but the taps and the replica then settle with the 4.9 us time constant above, so the regulated level starts high and creeps down. In a 12 us run of the start-up deck at tt (schematic), the highest VBB was -0.967 V from 4 to 6 us, -0.976 V from 6 to 8 us, -0.982 V from 8 to 10 us and -0.986 V from 10 to 12 us, against -1.002 V in the pump bench with the supplies settled. The level is therefore outside the band of -1.000 V +/- 25 mV at least until 6 us after the ramp starts. No row of the specification covers the level during power-up, and this is not mended yet. A fix must shorten the settling at T[16] and on SENSE_REF (smaller speed-up capacitors that still hold the step within 1%, or a lower string resistance within the 2 uA limit) and is listed as open.
+Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. VBB crosses -0.900 V at 1.24 us at tt, but the taps and the replica then settle with the 4.9 us time constant above, so the regulated level starts high and creeps down. `make startup-settling` runs the start-up bench at tt to 6 us and to 12 us (schematic). The highest VBB was -0.967 V from 4 to 6 us and -0.986 V from 10 to 12 us, against -1.002 V in the pump bench with the supplies settled. The level is therefore outside the band of -1.000 V +/- 25 mV at least until 6 us after the ramp starts. No row of the specification covers the level during power-up, and this is not mended yet. A fix must shorten the settling at T[16] and on SENSE_REF (smaller speed-up capacitors that still hold the step within 1%, or a lower string resistance within the 2 uA limit) and is listed as open.

@@ -25,7 +25,7 @@ The symbol's port order is the netlist's.
 
 ## 3. Phases
 
-GCLK is delayed by three inverter pairs with long channels into G0 to G3, and six gates form the phases P1 to P6 on the bottom plates of C1 to C6. At the rise of GCLK the pump goes from the state in which N1 is discharged and N2 transfers to the state in which N1 transfers and N2 is discharged, and at the fall of GCLK it goes back. One GCLK pulse is therefore one pump period with one transfer on each edge, and GCLK held low leaves the pump resting with N1 discharged and N2 on VBB. The order of the edges is listed below with their 10% and 90% points in ns after the GCLK edge, from the schematic at ss_m40_1v62 and at ff_85_1v98 with VBB held at -1.000 V.
+GCLK is delayed by three inverter pairs with long channels into G0 to G3, and six gates form the phases P1 to P6 on the bottom plates of C1 to C6. At the rise of GCLK the pump goes from the state in which N1 is discharged and N2 transfers to the state in which N1 transfers and N2 is discharged, and at the fall of GCLK it goes back. One GCLK pulse is therefore one pump period with one transfer on each edge, and GCLK held low leaves the pump resting with N1 discharged and N2 on VBB. The order of the edges is listed below with their 10% and 90% points in ns after the GCLK edge, from the schematic at ss_m40_1v62 and at ff_85_1v98 with VBB held at -1.000 V. They were read on copies of the iout deck with the phase nodes saved, which are not kept in the project.
 
 | Edge | Step | ss | ff |
 |---|---|---|---|
@@ -82,11 +82,11 @@ Every figure below is from the schematic. The iout bench holds VBB at -1.000 V a
 
 The capacitance in eta is that of the corner (1.97 pF at cap low, 2.22 pF nominal, 2.49 pF at cap high). The off-state charge counts only the charge that flows the losing way through a switch while its phase has it off: into VBB for MN1 and MN2, and from VSS into a main node below VSS for MP1 and MP2. MP1 does conduct while N3 is still at VBB just after N1 has risen, but that charge goes the intended way and is not counted. A 1 us run of the bench takes 22 s of CPU at a step of 0.05 ns and 13 s at 0.1 ns, which gives the same output current.
 
-The forward bias of a transfer p-well peaks at the first fall of N1 after a start from 0 V, when N1 falls a full 0.93 VDD below VBB. The bench's 0.05 ns step misses part of that peak, so it was rerun at a step of 10 ps over the first 300 ns, with the results below.
+The forward bias of a transfer p-well peaks at the first fall of N1 after a start from 0 V, when N1 falls a full 0.93 VDD below VBB. The bench's 0.05 ns step misses part of that peak, so the pump-down deck of the pump alone is rerun at a 10 ps step by `make pwell-fine`, with the results below. An earlier scratch run of the first 300 ns at 10 ps, on a deck that is not kept, gave up to 0.479 V at ss and -40 C.
 
-| Corner | ss, -40 C | ss, 85 C | tt, 27 C | ff, 85 C |
-|---|---|---|---|---|
-| Peak forward bias at 10 ps (V) | 0.479 | 0.460 | 0.456 | 0.445 |
+| Corner | ss_m40_1v62 | tt | ff_85_1v98 |
+|---|---|---|---|
+| Peak forward bias at 10 ps, pump alone (V) | 0.474 | 0.451 | 0.455 |
 
 The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. It has no row in the sign-off configuration, and its figures below come from `make pump_alone CORNER=...`, which runs `signoff sim signoff/alsib.toml pump_alone`.
 
@@ -97,7 +97,7 @@ The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V 
 | vdev_max_v over 1.5 us (V) | 4.48 | 4.94 | 5.42 |
 | VBB at 1.5 us (V) | -1.320 | -1.458 | -1.483 |
 
-With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every other switch off. At ff_85_1v98 with VBB held at -1.000 V, 0.11 uA flows into VBB and 2.9 uA from VDD (driver leakage and the two standard cells of the bench). At ss_m40_1v62 both are under 1 uA. The current into VBB is subthreshold conduction of MP2, whose gate rests at VBB, and it grows to 4 uA with VBB at -1.2 V.
+The resting figures below come from a scratch deck that is not kept in the project. With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every other switch off. At ff_85_1v98 with VBB held at -1.000 V, 0.11 uA flows into VBB and 2.9 uA from VDD (driver leakage and the two standard cells of the bench). At ss_m40_1v62 both are under 1 uA. The current into VBB is subthreshold conduction of MP2, whose gate rests at VBB, and it grows to 4 uA with VBB at -1.2 V.
 
 ## 6. Problems met
 
@@ -110,5 +110,5 @@ With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every o
 
 - The boost of N5 and N6 by the NMOS pair MN3 and MN4, in place of MP5 to MP8 of the reference, changes the core of the plan and has not had a design review of its own.
 - Layout is not drawn, so the well areas, the deep n-well capacitance and the wire loads are estimates.
-- The forward-bias margin is 21 mV at the first edge of a pump-down at ss, -40 C.
+- The forward-bias margin is 26 mV at the first edge of a pump-down at ss, -40 C (21 mV in the earlier scratch run).
 - At 1.98 V the gate of MP1 reaches 5.42 V to its n-well if VBB is pumped to -1.48 V without regulation. The limit holds while VBB stays above about -1.5 V.
