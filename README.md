@@ -79,6 +79,7 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim. SEED selects the mismatch draw of rows that have samples. The trim row itself runs without mismatch, so SEED does not move it until the trimmed-level row over mismatch is built (pending). |
 | `make startup`, `make iout`, `make offset`, `make divider` | The other benches at one corner |
 | `make offset-codes CORNER=tt` | Offset at codes 0, 16 and 31 without mismatch, a recorded run outside CI |
+| `make crossings`, `make enable-timing`, `make startup-settling`, `make pwell-fine` | The other recorded runs outside CI (Section 5 and Section 1) |
 | `make sar-unit` | Self-checking Icarus test of the trim search |
 | `make unit` | Tests of the project's measurement code and of the trim search |
 | `make test` | Netlists, tests and `signoff run signoff/alsib.toml` |
