@@ -47,7 +47,7 @@ The loop has no linear amplifier. It is a pulse-skipping regulator, so its stabi
 
 The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
 
-The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 500 s of wall time on 8 cores in a clean clone with an empty HOME, 497 s of it in `signoff run`, against the plan's aim of 30 minutes.
+The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 500 s of wall time on 8 cores in a clean clone with an empty HOME, 497 s of it in `signoff run`, against the plan's aim of 30 minutes. The last clean-clone run, after the deck measures moved into includes, took 470 s.
 
 | Bench | Runs | Each (s) | In all (CPU-min) |
 |---|---|---|---|
