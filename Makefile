@@ -26,7 +26,6 @@ all: netlist
 # generated schematics and symbols, rewritten from their scripts
 schematics:
 	$(PYTHON) xschem/make_symbols.py xschem
-	$(PYTHON) xschem/alsib_pump.py xschem
 	$(PYTHON) xschem/alsib_divider.py xschem
 	$(PYTHON) xschem/alsib_tapsel.py xschem
 
@@ -102,11 +101,29 @@ sar-unit: $(SAR_TB_VVP)
 	    && grep -q '^reset_unknowns = 0$$' build/sar/sar-unit.log
 
 # ----------------------------------------------------------------------------
-# Not built yet
+# Layout of the pump
 # ----------------------------------------------------------------------------
 
-extract:
-	@echo "error: the layout of alsib_pump is not drawn yet, so there is nothing to extract"; exit 1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The GDS is removed first, so a script that stops early leaves none behind.
+.PHONY: layout
+layout:
+	@test -f "$(MAGICRC)" || { echo "error: PDK_ROOT does not hold the sky130A magicrc"; exit 1; }
+	@mkdir -p build/layout && rm -f build/layout/alsib_pump.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/alsib_pump.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/alsib_pump.gds || { cat build/layout/magic.log; echo "error: magic wrote no build/layout/alsib_pump.gds"; exit 1; }
+
+# DRC, LVS and extracted iout of the pump, then the pump bench on the
+# extracted core at CORNER
+extract: check-corner netlist layout
+	signoff run signoff/pump.toml --out build/layout/signoff
+	signoff sim $(CONFIG) pump --corner $(CORNER) --out build/signoff/extract.$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Not built yet
+# ----------------------------------------------------------------------------
 
 model:
 	@echo "error: the real-number model is not built yet"; exit 1
@@ -121,7 +138,9 @@ datasheet:
 unit: sar-unit
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: netlist rtl unit
+# every configuration in signoff/, the drawn pump first
+test: netlist rtl unit layout
+	signoff run signoff/pump.toml
 	signoff run $(CONFIG)
 
 clean:
@@ -133,7 +152,9 @@ clean:
 
 # shortest block benches at the crossed corners
 crossings: netlist
-	signoff sim benches/crossings.toml iout divider offset -j 4 --out build/signoff/crossings
+	signoff sim benches/crossings.toml iout iout_offstate pwell divider offset -j 4 --out build/signoff/crossings
+	signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u \
+	    --out build/signoff/crossings-open
 
 # pump bench with EN rising at the clock gate's closing edge
 enable-timing: netlist
@@ -143,6 +164,12 @@ enable-timing: netlist
 startup-settling: netlist
 	signoff sim $(CONFIG) startup --corner tt --at t_stop=6u,12u -j 2 --out build/signoff/startup-settling
 
-# pump alone at a 10 ps step, for the peak forward bias of the p-wells
+# first 300 ns of a pump-down at a 10 ps step, for the peak forward bias of the p-wells
 pwell-fine: netlist
-	signoff sim $(CONFIG) pump_alone --corner tt,ss_m40_1v62,ff_85_1v98 --at tstep=10p -j 3 --out build/signoff/pwell-fine
+	signoff sim $(CONFIG) pwell --corner tt,ss_m40_1v62,ff_85_1v98 -j 3 --out build/signoff/pwell-fine
+
+# trimmed level over 30 mismatch samples at tt, each trimmed by its own search
+.PHONY: trim-mismatch
+trim-mismatch: JOBS ?= 4
+trim-mismatch: netlist rtl
+	signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/signoff/trim-mismatch

@@ -37,6 +37,14 @@ cload vbb 0 100p
 iload 0 vbb 20u
 xcmp  cmp 0 0 vdd vdd cmp_n sky130_fd_sc_hd__inv_1
 
+* device stress and junction probes of the pump
+.include $ROOT/benches/pump_probes.inc
+xprobe vdd vbb xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5
++ xdut.xpump.n6 xdut.xpump.pw1 xdut.xpump.pw2 xdut.xpump.p1 xdut.xpump.p2 xdut.xpump.p3
++ xdut.xpump.p4 xdut.xpump.q5 xdut.xpump.q6 xdut.xpump.t5 xdut.xpump.t6 xdut.xpump.p5
++ xdut.xpump.p6 xdut.xpump.b5b xdut.xpump.b6b vdev_probe lv_probe pwell_probe nfwd_probe
++ alsib_pump_probes
+
 .ic v(vbb)=0
 * t_stop is raised by make startup-settling to follow the level after start-up
 .param t_stop = 4u

@@ -92,7 +92,7 @@ rt0 t0_src trim0 1k
 
 .tran 0.1n 5u
 
-.save v(vbb) v(code)
+.save v(vbb) v(code) v(pins)
 
 .include $ROOT/benches/trim_measure.inc
 

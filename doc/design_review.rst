@@ -106,3 +106,53 @@ A second reading of the plan and the specification gave the cases below. Nothing
      - moderate
      - Own rows trim_found and trim_committed, and a goal that fails unless the two codes are equal.
      - goal trim_code_mismatch
+
+3. Review of the first cut
+==========================
+
+The first cut on the schematic was read against the specification and the plan, and two single-corner runs of the pump alone were made for it (held VBB at ss_m40_1v62, and never gated at ss, -40 C, 1.98 V with cap high). Each case below was fixed in the design unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - N5 and N6 swing from VBB to VBB + 0.93 VDD only, so the transfer gates never rise above the supply (+0.58 V at ss_m40_1v62), against the specification's pump.
+     - serious
+     - RV1_FIX
+     - RV1_TEST
+   * - RV-2
+     - With the loop open, the pump alone at ss, -40 C, 1.98 V and cap high pumps VBB to -1.654 V and puts 5.537 V across MP1.
+     - serious
+     - RV2_FIX
+     - RV2_TEST
+   * - RV-3
+     - The p-well row is read at the bench's time step, 24 to 67 mV under the peak at a 10 ps step.
+     - moderate
+     - RV3_FIX
+     - RV3_TEST
+   * - RV-4
+     - The deep n-well junctions are fixed 45 fF capacitors, because the kit's diode_pw2dn seemed to pass net charge, a figure that fell 70 times with the time step.
+     - moderate
+     - RV4_FIX
+     - RV4_TEST
+   * - RV-5
+     - After a supply ramp the level sits 33 mV above -1.000 V from 4 to 6 us (tt), because a step on VREF reaches tap 16 as 0.441 of it and decays over 4.9 us.
+     - moderate
+     - RV5_FIX
+     - RV5_TEST
+   * - RV-6
+     - The full replica behind SENSE_REF and the NMOS pair MN3 and MN4 were found sound. No probe watched N5 and N6 going below VBB at the first edge of a pump-down, the start-up bench had no stress or p-well probe, and P1 to P6 were not probed against the limit of the 1.8 V devices.
+     - minor
+     - Both changes are kept. RV6_FIX
+     - RV6_TEST
+   * - RV-7
+     - At ss_m40_1v62, N1 is still +45 mV when MP1 turns off, about 9 uA of output current.
+     - minor
+     - RV7_FIX
+     - RV7_TEST

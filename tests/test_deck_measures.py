@@ -86,6 +86,21 @@ class Trim(unittest.TestCase):
         self.assertEqual(found["code"], 21)
         self.assertAlmostEqual(found["level_v"], -0.990, delta=1e-4)
 
+    def test_higher_peak_first(self):
+        found = figures("trim_code10.sp")
+        self.assertEqual(found["code"], 10)
+        self.assertAlmostEqual(found["level_v"], -0.985, delta=1e-4)
+
+    def test_pin_between_the_rails_gives_no_code(self):
+        found = figures("trim_pin_unknown.sp")
+        self.assertNotIn("code", found)
+        self.assertAlmostEqual(found["level_v"], -1.0, delta=1e-4)
+
+    def test_short_run_gives_no_level(self):
+        found = figures("trim_short.sp")
+        self.assertNotIn("level_v", found)
+        self.assertEqual(found["code"], 16)
+
 
 class Startup(unittest.TestCase):
 
@@ -98,6 +113,80 @@ class Startup(unittest.TestCase):
 
     def test_never_reached_gives_no_time(self):
         self.assertNotIn("startup_us", figures("startup_never.sp"))
+
+    def test_level_is_the_highest_point_in_the_window(self):
+        # peaks of -0.960 V at 2.4 us and -0.950 V at 4.3 us lie outside it
+        for case in ("startup_settle_early.sp", "startup_settle_late.sp"):
+            with self.subTest(case=case):
+                self.assertAlmostEqual(figures(case)["level_v"], -0.980, delta=1e-4)
+
+    def test_short_run_gives_no_level(self):
+        found = figures("startup_short.sp")
+        self.assertNotIn("level_v", found)
+        self.assertIn("startup_us", found)
+
+
+class Iout(unittest.TestCase):
+
+    def test_current_window_and_lower_gate_n5(self):
+        # 400 uA before the window and the 3.5 V peak of N5 before it must not count
+        found = figures("iout_n5_lower.sp")
+        self.assertAlmostEqual(found["iout_ua"], 100.0, delta=0.05)
+        self.assertAlmostEqual(found["qperiod_pc"], 2.0, delta=0.001)
+        self.assertAlmostEqual(found["n56_over_vdd_v"], 3.0 - 1.8, delta=1e-3)
+
+    def test_current_into_vbb_and_lower_gate_n6(self):
+        found = figures("iout_n6_lower.sp")
+        self.assertAlmostEqual(found["iout_ua"], -60.0, delta=0.01)
+        self.assertAlmostEqual(found["n56_over_vdd_v"], 2.9 - 1.62, delta=1e-3)
+
+    def test_missing_gate_gives_no_drive(self):
+        found = figures("iout_no_n6.sp")
+        self.assertNotIn("n56_over_vdd_v", found)
+        self.assertAlmostEqual(found["iout_ua"], 100.0, delta=0.01)
+
+    def test_offstate_counts_only_the_losing_way(self):
+        # MN2 with N2 below VBB and every current before the window must not count
+        found = figures("offstate_known.sp")
+        self.assertAlmostEqual(found["offq_mn1_pc"], 1.0, delta=0.005)
+        self.assertAlmostEqual(found["offq_mn2_pc"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(found["offq_mp1_pc"], 0.8, delta=0.005)
+        self.assertAlmostEqual(found["offq_mp2_pc"], 0.5, delta=0.005)
+        self.assertAlmostEqual(found["offstate_pct"], 4.6, delta=0.02)
+
+    def test_offstate_without_a_current_gives_no_share(self):
+        found = figures("offstate_no_current.sp")
+        self.assertNotIn("offstate_pct", found)
+        self.assertNotIn("offq_mp2_pc", found)
+
+
+class PumpProbes(unittest.TestCase):
+
+    def test_larger_events_first(self):
+        found = figures("probes_transfer_first.sp")
+        self.assertAlmostEqual(found["transfer_v"], 4.4, delta=1e-3)
+        self.assertAlmostEqual(found["discharge_v"], 4.2, delta=1e-3)
+        self.assertAlmostEqual(found["boost_v"], 3.8, delta=1e-3)
+        self.assertAlmostEqual(found["vdev_max_v"], 4.4, delta=1e-3)
+        self.assertAlmostEqual(found["lv_max_v"], 2.1, delta=1e-3)
+        self.assertAlmostEqual(found["pwell_fwd_v"], 0.45, delta=1e-3)
+        self.assertAlmostEqual(found["n56_fwd_v"], 0.35, delta=1e-3)
+
+    def test_larger_events_last(self):
+        # the well event at 700 ns is seen against VBB alone
+        found = figures("probes_boost_last.sp")
+        self.assertAlmostEqual(found["transfer_v"], 3.8, delta=1e-3)
+        self.assertAlmostEqual(found["discharge_v"], 4.2, delta=1e-3)
+        self.assertAlmostEqual(found["boost_v"], 4.4, delta=1e-3)
+        self.assertAlmostEqual(found["vdev_max_v"], 4.4, delta=1e-3)
+        self.assertAlmostEqual(found["lv_max_v"], 2.1, delta=1e-3)
+        self.assertAlmostEqual(found["pwell_fwd_v"], 0.45, delta=1e-3)
+        self.assertAlmostEqual(found["n56_fwd_v"], 0.35, delta=1e-3)
+
+    def test_missing_pin_gives_no_figures(self):
+        found = figures("probes_pin_missing.sp")
+        for name in ("vdev_max_v", "lv_max_v", "pwell_fwd_v", "n56_fwd_v"):
+            self.assertNotIn(name, found)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
 
 GENERATED = {
-    "alsib_pump.py": ["alsib_pump.sch"],
     "alsib_divider.py": ["alsib_divider.sch"],
     "alsib_tapsel.py": ["alsib_tapsel.sch"],
     "make_symbols.py": ["alsib_pump.sym", "alsib_divider.sym", "alsib_tapsel.sym", "alsib_comp.sym", "alsib_ctrl.sym"],

@@ -33,6 +33,16 @@ UPPER_COPIES = 15        # VREF to T[16]
 LOWER_COPIES = 19        # VBB to T[16]
 TAP_WIRE     = "1f"
 
+# The resistor bodies sit on an n-well tied to VREF, so the string's body
+# capacitance returns to one of the string's own ends and a step on both ends
+# together charges nothing. A ramp of VREF then reaches T[16] as 5/11 of it,
+# the complement of the 6/11 that the capacitors set for VBB. With the bodies
+# on VSS it arrived as 15/34, and the 30 mV of level this left took 4.9 us to
+# decay after power-up.
+BODY          = "VREF"
+WELL_AREA     = 12000     # um2, n-well under the string
+WELL_JUNCTION = f"{WELL_AREA * 120e-6:.2f}p"   # 120 aF/um2 to the substrate
+
 
 class Sheet:
     """Lines of one xschem schematic, with every pin reached by a label."""
@@ -52,13 +62,13 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
 
-    def resistor(self, name, top, bottom, length, x, y):
-        """res_high_po standing at (x, y): P above, M below, body on VSS."""
+    def resistor(self, name, top, bottom, length, x, y, body="VSS"):
+        """res_high_po standing at (x, y): P above, M below, body on the left."""
         self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 "
                           f"{{name={name} W={WIDTH} L={length:.2f} model=res_high_po spiceprefix=X mult=1}}")
         self.label(top, x, y - 30, 1)
         self.label(bottom, x, y + 30, 1)
-        self.label("VSS", x - 20, y)
+        self.label(body, x - 20, y)
 
     def mim(self, name, top, bottom, side, copies, x, y):
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
@@ -75,29 +85,29 @@ class Sheet:
         Path(path).write_text("\n".join(self.lines) + "\n")
 
 
-def string(sheet, prefix, top, bottom, tap, inner, x, y):
-    """The 32-tap string from top to bottom, its taps named tap(k), with the
-    speed-up capacitors and tap wire loads; nets between units are inner + k."""
+def string(sheet, prefix, top, bottom, tap, inner, x, y, body="VSS"):
+    """The 32-tap string from top to bottom, its taps named tap(k), bodies on
+    body; nets between units are inner + k."""
     count = 0
 
     # upper units
     nodes = [top] + [f"{inner}U{k}" for k in range(1, UPPER_UNITS)] + [tap(TAPS - 1)]
     for k in range(UPPER_UNITS):
         count += 1
-        sheet.resistor(f"{prefix}{count}", nodes[k], nodes[k + 1], UPPER_LENGTH, x, y + 80 * k)
+        sheet.resistor(f"{prefix}{count}", nodes[k], nodes[k + 1], UPPER_LENGTH, x, y + 80 * k, body)
 
     # tap steps
     for step in range(TAPS - 1, 0, -1):
         count += 1
         row = TAPS - 1 - step
         sheet.resistor(f"{prefix}{count}", tap(step), tap(step - 1), STEP_LENGTH,
-                       x + 120 + 120 * (row // 8), y + 80 * (row % 8))
+                       x + 120 + 120 * (row // 8), y + 80 * (row % 8), body)
 
     # lower units
     nodes = [tap(0)] + [f"{inner}L{k}" for k in range(1, LOWER_UNITS)] + [bottom]
     for k in range(LOWER_UNITS):
         count += 1
-        sheet.resistor(f"{prefix}{count}", nodes[k], nodes[k + 1], LOWER_LENGTH, x + 720, y + 80 * k)
+        sheet.resistor(f"{prefix}{count}", nodes[k], nodes[k + 1], LOWER_LENGTH, x + 720, y + 80 * k, body)
 
 
 def divider():
@@ -108,11 +118,11 @@ def divider():
     sheet.pin("iopin.sym", "p3", "VBB", -380, -520)
     sheet.pin("opin.sym", "p4", "T[31:0]", -300, -560)
 
-    sheet.text("res_high_po w = 1 um, bodies on VSS; 1.458 MOhm at tt keeps the current under 1.95 uA "
-               "at res low and -40 C", -400, -480)
+    sheet.text("res_high_po w = 1 um, bodies on an n-well tied to VREF; 1.458 MOhm at tt keeps the current "
+               "under 1.95 uA at res low and -40 C", -400, -480)
     sheet.text("upper units T[31] to VREF, 31 tap steps of 1/512 (7.0 to 8.8 mV of level), "
                "lower units VBB to T[0]", -400, -440)
-    string(sheet, "R", "VREF", "VBB", lambda k: f"T[{k}]", "N", -360, -360)
+    string(sheet, "R", "VREF", "VBB", lambda k: f"T[{k}]", "N", -360, -360, BODY)
 
     sheet.text("speed-up MIM, top plates on T[16]. 19:15 rather than 6:5, so that the extra charge on the "
                "VBB side feeds the string's body capacitance and T[16] moves by 6/11 of a VBB step", -400, 300)
@@ -122,6 +132,9 @@ def divider():
     sheet.text("estimated wire load of each tap line to the selector beside the string", 0, 300)
     for k in range(TAPS):
         sheet.capacitor(f"CW{k}", f"T[{k}]", "VSS", TAP_WIRE, 40 + 60 * (k % 16), 400 + 100 * (k // 16))
+
+    sheet.text(f"estimated junction of the string's n-well to the substrate, {WELL_AREA} um2", 0, 600)
+    sheet.capacitor("CNW", "VREF", "VSS", WELL_JUNCTION, 40, 700)
 
     return sheet
 

@@ -82,20 +82,83 @@ Every figure below is from the schematic. The iout bench holds VBB at -1.000 V a
 
 The capacitance in eta is that of the corner (1.97 pF at cap low, 2.22 pF nominal, 2.49 pF at cap high). The off-state charge counts only the charge that flows the losing way through a switch while its phase has it off: into VBB for MN1 and MN2, and from VSS into a main node below VSS for MP1 and MP2. MP1 does conduct while N3 is still at VBB just after N1 has risen, but that charge goes the intended way and is not counted. A 1 us run of the bench takes 22 s of CPU at a step of 0.05 ns and 13 s at 0.1 ns, which gives the same output current.
 
-The forward bias of a transfer p-well peaks at the first fall of N1 after a start from 0 V, when N1 falls a full 0.93 VDD below VBB. The bench's 0.05 ns step misses part of that peak, so the pump-down deck of the pump alone is rerun at a 10 ps step by `make pwell-fine`, with the results below. An earlier scratch run of the first 300 ns at 10 ps, on a deck that is not kept, gave up to 0.479 V at ss and -40 C.
+### 5.1 Transfer gate drive
 
-| Corner | ss_m40_1v62 | tt | ff_85_1v98 |
+The doubler drives the high level of N5 and N6 above VDD. The iout bench prints n56_over_vdd_v, the lower of the highest levels of N5 and N6 over the last 25 periods, less VDD, so that a row can hold it above 0 V. The figures below are from the schematic, made by `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98`, which runs each corner at -40 and 85 C.
+
+| Corner | tt | ss_m40_1v62 | ff_85_1v98 |
 |---|---|---|---|
-| Peak forward bias at 10 ps, pump alone (V) | 0.474 | 0.451 | 0.455 |
+| n56_over_vdd_v at -40 C (V) | 0.370 | 0.202 | 0.544 |
+| n56_over_vdd_v at 85 C (V) | 0.370 | 0.186 | 0.538 |
+| iout_ua at -40 C (uA) | 158.6 | 103.8 | 223.4 |
+| iout_ua at 85 C (uA) | 155.6 | 101.2 | 220.1 |
 
-The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. It has no row in the sign-off configuration, and its figures below come from `make pump_alone CORNER=...`, which runs `signoff sim signoff/alsib.toml pump_alone`.
+### 5.2 Transfer p-well forward bias
+
+The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The figures below come from the pwell bench run by `signoff sim` at each corner, on the schematic and on the extracted core of the drawn layout, with the CPU time of each run.
+
+| Corner | tt | ss_m40_1v62 | ff_85_1v98 | ss_m40_1v98_rc_high |
+|---|---|---|---|---|
+| pwell_fwd_v, schematic (V) | 0.589 | 0.565 | 0.595 | 0.645 |
+| pwell_fwd_v, extracted core (V) | 0.491 | 0.496 | 0.476 | 0.514 |
+| CPU time, schematic (s) | 40.5 | 38.8 | 33.6 | 41.9 |
+| CPU time, extracted core (s) | 43.1 | 45.0 | 38.0 | 52.4 |
+
+The last column is the open-loop crossing of Section 5.3, run from the crossings configuration. The schematic exceeds the 0.5 V limit because its estimated well and wire capacitors are gone (Section 6). On the extracted core the margin is 4 mV at ss_m40_1v62, and the crossing misses the limit by 14 mV. There the two peaks are nearly equal: PW1 0.514 V above N1 at the first fall of N1 (7.2 ns) and PW2 0.512 V above VBB at the first rise of N2 (7.7 ns).
+
+### 5.3 Pump-down and open loop
+
+The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. Its only row is the open-loop crossing below. The figures below are from the schematic, made by `make pump_alone CORNER=...`, which runs `signoff sim signoff/alsib.toml pump_alone`.
 
 | Figure | ss, -40 C | tt, 27 C | ff, 85 C |
 |---|---|---|---|
-| pumpdown_us, GCLK start to VBB at -0.900 V | 0.544 | 0.383 | 0.292 |
-| vdev_reg_v, until VBB first reaches -1.000 V (V) | 4.15 | 4.51 | 4.84 |
-| vdev_max_v over 1.5 us (V) | 4.48 | 4.94 | 5.42 |
-| VBB at 1.5 us (V) | -1.320 | -1.458 | -1.483 |
+| pumpdown_us, GCLK start to VBB at -0.900 V | 0.533 | 0.373 | 0.282 |
+| vdev_reg_v, until VBB first reaches -1.000 V (V) | 4.08 | 4.41 | 4.80 |
+| vdev_max_v over 1.5 us (V) | 4.40 | 4.87 | 5.28 |
+| VBB at 1 us (V) | -1.208 | -1.404 | -1.467 |
+
+With the loop open (a decision stuck at "pump"), VBB is pumped deepest at slow and cold transistors, 1.98 V and high capacitance. The pump-down bench then runs for 4 us at that crossing (ss_m40_1v98_rc_high of the crossings configuration) by `make crossings`, which runs `signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u`. VBB has settled by 2 us (-1.6554 V at 2 us and -1.6555 V at 3 and 4 us, schematic). The extracted column comes from the same bench and corner on a copy of that configuration that gives alsib_pump its layout. The figures are listed below.
+
+| Figure | Schematic | Extracted core | Limit |
+|---|---|---|---|
+| vdev_max_v (V) | 5.464 | 5.296 | at most 5.5 |
+| VBB at 4 us (V) | -1.6555 | -1.6445 | |
+| pwell_fwd_v at 0.05 ns (V) | 0.639 | 0.489 | at most 0.5 at 10 ps |
+| lv_max_v (V) | 2.086 | 2.033 | 1.98 |
+| n56_fwd_v (V) | 0.394 | 0.204 | |
+| CPU time (s) | 156 | 177 | |
+
+The highest stress is N3 at -3.484 V against the n-well of MP1 on VDD, at the end of the run on the schematic. The 11 um C3 and C4 hold it 36 mV under the limit on the schematic and 204 mV under it on the extracted core.
+
+### 5.4 Off-state charge
+
+The off-state bench (benches/iout_offstate.py) is a command bench, so that it also runs on the extracted core, whose devices are renumbered. It reads the netlist of the run, finds the devices of MN1, MN2, MP1 and MP2 in alsib_pump by their nets (every finger, also inside subcells and on the pieces of an RC-extracted net), and sums their currents in a copy of the iout stimulus (benches/iout_offstate.sp). It stops with an error when a switch is not found, ngspice fails or a figure is missing. The figures below come from that bench at ss_m40_1v62, where the row applies.
+
+| Figure | Schematic, -40 C | Schematic, 85 C | Extracted, -40 C | Extracted, 85 C | Limit |
+|---|---|---|---|---|---|
+| offstate_pct (%) | 0.0000022 | 0.0348 | 0.0000001 | 0.0457 | at most 5 |
+
+On the extracted core each of the four switches is found as two fingers.
+
+### 5.5 Discharge at the end of a phase
+
+At ss_m40_1v62 and -40 C, in the period that starts at 905 ns, N1 is 7 mV above VSS at the rise of GCLK and 35 mV when the current of MP1 falls under 1 uA, 0.53 ns later. The rise comes from the edge of N3, which couples through the gate of MP1 as it turns off. MP1 conducts for 8.5 ns of each period. Even the 35 mV would cost 2 x 1.97 pF x 35 mV x 50 MHz, about 6.9 uA, and the output current is 103.8 uA against a limit of 80 uA, so the discharge phase and the gate of MP1 are kept. These figures were read on a scratch copy of the iout deck with N3, P3 and the current of MP1 saved, which is not kept in the project.
+
+### 5.6 Start-up probes
+
+The start-up bench of the whole macro carries the same stress and junction probes on the pump as the iout and pump-down benches. Besides vdev_max_v and pwell_fwd_v, they give lv_max_v, the highest voltage on P1 to P4, Q5 and Q6 against either rail (limit 1.98 V for the 1.8 V devices), and n56_fwd_v, the depth of N5 or N6 below VBB, which forward-biases the drains of MN3 and MN4 in the VBB p-well. The figures below are from `signoff sim signoff/alsib.toml startup --corner tt` on the schematic, at the bench's 0.1 ns step. Other corners were not run.
+
+| Figure | tt, 27 C |
+|---|---|
+| vdev_max_v (V) | 4.470 |
+| lv_max_v (V) | 1.933 |
+| pwell_fwd_v (V), 0.1 ns step | 0.554 |
+| n56_fwd_v (V) | 0.286 |
+| startup_us (us) | 1.222 |
+
+The run takes 255 s of CPU.
+
+### 5.7 Resting
 
 The resting figures below come from a scratch deck that is not kept in the project. With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every other switch off. At ff_85_1v98 with VBB held at -1.000 V, 0.11 uA flows into VBB and 2.9 uA from VDD (driver leakage and the two standard cells of the bench). At ss_m40_1v62 both are under 1 uA. The current into VBB is subthreshold conduction of MP2, whose gate rests at VBB, and it grows to 4 uA with VBB at -1.2 V.
 
@@ -105,10 +168,20 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - While the pump rested, the well of the conducting transfer NMOS floated, because its main node sat on VBB and both cross-coupled switches were off. In early runs it settled anywhere from -1.87 V to -0.68 V depending on the integration settings. Switch C ties the well to the main node whenever the transfer gate is high.
 - The kit's diode_pw2dn model, driven periodically in reverse bias, passed a net charge of 2.9 pC in 10 cycles at a 0.05 ns step and 0.04 pC at 0.02 ns, where a junction passes none. With it in place, the output current moved between 90 and 128 uA as the time step changed. With the junction as a capacitor the output current agrees within 0.1% between steps of 0.05 and 0.0125 ns.
 - Started from its DC operating point, the pump's floating nodes came up at arbitrary levels (a p-well at +0.72 V with VBB at 0 V) and a run stopped on a time step too small. The benches start the pump nodes at 0 V, as at power-up.
+- With the estimated capacitors CDW1 to CDW3 (deep n-well junctions) and CL1 to CL4 (wire loads) taken out of the schematic, the p-well forward bias of the pwell bench rose from 0.472 to 0.589 V at tt. Its peak moved to PW2 above VBB at the first rise of N2 (6.2 ns) and PW1 above VBB at the first rise of N1 (16.2 ns), because CPW1 and CPW2 now lift the well with no capacitance to VDD to divide the step. The 0.472 V is from a scratch copy of the bench's run with the seven capacitors put back. The extracted core carries the junction and wire capacitance of the drawing and reads 0.476 to 0.496 V, so the row is judged there and the schematic no longer stands for it.
 
 ## 7. Open items
 
 - The boost of N5 and N6 by the NMOS pair MN3 and MN4, in place of MP5 to MP8 of the reference, changes the core of the plan and has not had a design review of its own.
 - Layout is not drawn, so the well areas, the deep n-well capacitance and the wire loads are estimates.
-- The forward-bias margin is 26 mV at the first edge of a pump-down at ss, -40 C (21 mV in the earlier scratch run).
-- At 1.98 V the gate of MP1 reaches 5.42 V to its n-well if VBB is pumped to -1.48 V without regulation. The limit holds while VBB stays above about -1.5 V.
+- The p-well forward bias misses the 0.5 V limit on the extracted core at the open-loop crossing (0.514 V), its margin is 4 mV at ss_m40_1v62 (0.496 V), and the schematic exceeds the limit at every corner (Section 6). Edits of the device sizes in a scratch copy of the extracted netlist at the crossing, without the wiring of larger devices, gave the figures below. The fall of N1 wants a larger CPW and stronger A switches, the rise of N2 a smaller CPW and stronger B switches, so only wider A and B switches help both.
+
+| A and B switches | CPW1, CPW2 | pwell_fwd_v (V) |
+|---|---|---|
+| 30 and 48 um | 5 x 5 um | 0.514 |
+| 30 and 48 um | 4 x 4 um | 0.549 |
+| 45 and 48 um | 5 x 5 um | 0.508 |
+| 45 and 72 um | 5 x 5 um | 0.496 |
+| 45 and 72 um | 4.5 x 4.5 um | 0.490 |
+| 60 and 96 um | 5 x 5 um | 0.487 |
+- The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers are unchanged.
