@@ -16,16 +16,16 @@ set size(MWC)    {1      0.5    1}
 set size(MNX)    {1      0.5    1}
 set size(MP)     {16     0.5    2}
 set size(MPX)    {2      0.5    1}
-set size(MB)     {2      0.5    1}
-set size(MH)     {4      0.5    1}
-set size(ML)     {2      0.5    1}
+set size(MB)     {6      0.5    1}
+set size(MH)     {8      0.5    1}
+set size(ML)     {4      0.5    1}
 
 #                  side
 set mim(C)       33.2
 set mim(CB)      11
-set mim(CT)      12
+set mim(CT)      15
 set mim(CPW)     5
-set mim(CQ)      24
+set mim(CQ)      28
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -123,8 +123,14 @@ array set access {
     nor2_1           {1.38  A {1.12 1.2}    B {0.26 1.2}   Y {0.68 0.56}}
 }
 
-# Row from left to right, mirrored about the centre of MN4 and MN3. A dnw
-# group sits in one p-well in deep n-well, whose n-well ring is on VDD.
+# Row from left to right. The delay line, the phase gates and the four main
+# drivers share the left group, so that only driver outputs, X5 and X6 leave
+# it. Long delay line nets moved the phase edges and cost 7 uA of output
+# current. MP1 and MP2 sit inward of their wells to keep N3 and N4 short,
+# because C3 and C4 are a ninth of C1 and C2 and a fF there takes nine times
+# more of the swing. A dnw group sits in one p-well in deep n-well, whose
+# n-well ring is on VDD. The MIM row is mirrored about the centre of MN4 and
+# MN3.
 set row {
     cells clock
     gap 5
@@ -424,8 +430,10 @@ foreach name [concat $leftgroup $rightgroup] {
 # Each net gets one metal 3 track in each channel that it has pins in, and
 # nets whose spans do not overlap share a line. Pins reach their track on
 # metal 2, MIM plates on metal 4. A net in both channels is bridged across
-# the row on metal 4, at one of its own pins clear of other metal 4 that
-# lengthens its two tracks least.
+# the row on metal 4, at the one of its own pins that lengthens its two
+# tracks least and keeps 1 um from other metal 4. That includes its own
+# MIM risers unless it lands on one, because same-net metal 4 closer than
+# 0.3 um fails m4.2.
 
 proc channel_of {channel} {
     return [expr {$channel eq "low" ? "low" : "high"}]
@@ -459,7 +467,8 @@ foreach key [lsort [array names xs *,low]] {
         set clear 1
         foreach other $metal4 {
             lassign $other onet ox
-            if {$onet ne $net && abs($ox - $x) < 1.0} {set clear 0; break}
+            set gap [expr {abs($ox - $x)}]
+            if {$gap < 1.0 && ($onet ne $net || $gap > 0.001)} {set clear 0; break}
         }
         if {$clear} break
     }

@@ -126,39 +126,39 @@ C {lab_pin.sym} -140 -710 0 0 {name=l73 lab=B6B}
 C {lab_pin.sym} -60 -710 0 1 {name=l74 lab=Q6}
 T {Boost of P5 and P6 to about 1.85 VDD: cross-coupled doubler, g5v0d10v5 last stage} -1200 -530 0 0 0.25 0.25 {}
 T {T5 is precharged to VDD while T6 is boosted; MH5 passes T5 to P5 while Q5 is high, ML5 holds P5 low otherwise} -1200 -505 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -450 0 0 {name=CB5 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -450 0 0 {name=CB5 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1100 -480 0 1 {name=l75 lab=T5}
 C {lab_pin.sym} -1100 -420 0 1 {name=l76 lab=Q5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -450 0 0 {name=CB6 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -950 -450 0 0 {name=CB6 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} -950 -480 0 1 {name=l77 lab=T6}
 C {lab_pin.sym} -950 -420 0 1 {name=l78 lab=Q6}
-T {1.17 pF against about 40 fF on P5} -1080 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 -450 0 0 {name=MB5 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {1.59 pF: P5 still reaches 2.9 V at ss with 60 fF added on T5 and P5} -1080 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 -450 0 0 {name=MB5 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -780 -480 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} -820 -450 0 0 {name=l80 lab=T6}
 C {lab_pin.sym} -780 -420 0 1 {name=l81 lab=T5}
 C {lab_pin.sym} -780 -450 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -650 -450 0 0 {name=MB6 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -650 -450 0 0 {name=MB6 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -630 -480 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} -670 -450 0 0 {name=l84 lab=T5}
 C {lab_pin.sym} -630 -420 0 1 {name=l85 lab=T6}
 C {lab_pin.sym} -630 -450 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -450 0 0 {name=MH5 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -450 0 0 {name=MH5 W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -480 -420 0 1 {name=l87 lab=P5}
 C {lab_pin.sym} -520 -450 0 0 {name=l88 lab=T6}
 C {lab_pin.sym} -480 -480 0 1 {name=l89 lab=T5}
 C {lab_pin.sym} -480 -450 0 1 {name=l90 lab=T5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -350 -450 0 0 {name=MH6 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -350 -450 0 0 {name=MH6 W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -330 -420 0 1 {name=l91 lab=P6}
 C {lab_pin.sym} -370 -450 0 0 {name=l92 lab=T5}
 C {lab_pin.sym} -330 -480 0 1 {name=l93 lab=T6}
 C {lab_pin.sym} -330 -450 0 1 {name=l94 lab=T6}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -450 0 0 {name=ML5 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 -450 0 0 {name=ML5 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 -480 0 1 {name=l95 lab=P5}
 C {lab_pin.sym} -220 -450 0 0 {name=l96 lab=B5B}
 C {lab_pin.sym} -180 -420 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} -180 -450 0 1 {name=l98 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -50 -450 0 0 {name=ML6 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -50 -450 0 0 {name=ML6 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -30 -480 0 1 {name=l99 lab=P6}
 C {lab_pin.sym} -70 -450 0 0 {name=l100 lab=B6B}
 C {lab_pin.sym} -30 -420 0 1 {name=l101 lab=VSS}
@@ -178,11 +178,11 @@ T {0.25 pF: N3 swings 0.89 VDD} -580 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -100 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -130 0 1 {name=l109 lab=N4}
 C {lab_pin.sym} -400 -70 0 1 {name=l110 lab=P4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=C5 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=C5 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 1 {name=l111 lab=N5}
 C {lab_pin.sym} -200 -70 0 1 {name=l112 lab=P5}
-T {0.30 pF against MN2's gate} -180 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C6 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.46 pF against MN2's gate} -180 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 1 {name=l113 lab=N6}
 C {lab_pin.sym} 0 -70 0 1 {name=l114 lab=P6}
 T {Transfer NMOS in deep n-well: gate from VBB to about VBB + 1.7 VDD} -1200 170 0 0 0.25 0.25 {}

@@ -169,6 +169,11 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - The kit's diode_pw2dn model, driven periodically in reverse bias, passed a net charge of 2.9 pC in 10 cycles at a 0.05 ns step and 0.04 pC at 0.02 ns, where a junction passes none. With it in place, the output current moved between 90 and 128 uA as the time step changed. With the junction as a capacitor the output current agrees within 0.1% between steps of 0.05 and 0.0125 ns.
 - Started from its DC operating point, the pump's floating nodes came up at arbitrary levels (a p-well at +0.72 V with VBB at 0 V) and a run stopped on a time step too small. The benches start the pump nodes at 0 V, as at power-up.
 - With the estimated capacitors CDW1 to CDW3 (deep n-well junctions) and CL1 to CL4 (wire loads) taken out of the schematic, the p-well forward bias of the pwell bench rose from 0.472 to 0.589 V at tt. Its peak moved to PW2 above VBB at the first rise of N2 (6.2 ns) and PW1 above VBB at the first rise of N1 (16.2 ns), because CPW1 and CPW2 now lift the well with no capacitance to VDD to divide the step. The 0.472 V is from a scratch copy of the bench's run with the seven capacitors put back. The extracted core carries the junction and wire capacitance of the drawing and reads 0.476 to 0.496 V, so the row is judged there and the schematic no longer stands for it.
+- In the first drawing the channel tracks of anti-phase nets ran long and side by side, with about 123 fF on T5, 125 fF on Q5, 92 fF on P5 and 74 fF on N5. The doubler collapsed, T5 swung 0.44 to 1.78 V in place of 1.42 to 3.08 V, and the extracted core gave 19.9 uA at ss_m40_1v62 and -40 C and 35.5 uA at 85 C. With the doubler placed under CB5 and CB6 and its drivers beside it, T5 carried 46 fF and the core gave 93.6 and 94.3 uA.
+- On that drawing the doubler still settled low, with T5 at 0.86 to 2.52 V at ss_m40_1v62 and -40 C. MB5 precharges T5 only to a threshold below the boosted T6, and the boost lifts T5 by about the same amount, so the level drifts to wherever the charge that T5 gives to P5 each period balances the precharge. In a scratch copy of the schematic with 60 fF added on T5, T6, P5 and P6, P5 peaked at 1.11 V and the output current fell to 87.9 uA. CB5 and CB6 were enlarged from 15 to 28 um, MB5 and MB6 widened from 2 to 6 um and MH5 and MH6 from 4 to 8 um, in the schematic and the layout script. With the same 60 fF added, P5 now reaches 2.9 V and the output current stays at 101 uA or more at both temperatures.
+- With every wiring capacitor removed from a scratch copy of the extracted netlist, the core gave the schematic's 103.8 uA, and removing only the capacitance of the logic nets gave back 7.5 uA. The delay line stood at the left end while the gates of X5 and X6 and the drivers of P2 and P4 stood in the middle and at the right, so G0, G0B, G3 and G3B carried 24 to 36 fF and X2 and X4 ran 200 um. The slower phase edges left N1 57 mV and N2 108 mV above VSS at the end of their discharge, against 7 and 9 mV on the schematic. The delay line, all phase gates and the four main drivers now share one group, and each metal 4 bridge stands where it lengthens its tracks least, which brought the current at ss_m40_1v62 and -40 C from 95.6 to 99.8 uA.
+- With that floorplan N5 and N6 peaked 0.12 V under VDD on the extracted core at ss_m40_1v62, against 0.32 V above it on the schematic, so the transfer_gate_drive row of the macro would fail once judged on the layout. About 23 fF of wiring on N5 passes only 0.87 of the swing of P5 to N5, against 0.94 on the schematic. C5 and C6 were enlarged from 12 to 15 um, which with the larger doubler gives 0.116 V above VDD at 85 C. The larger C5 slows the fall of P5, which cost 8 uA at 85 C with 60 fF added on P5, so ML5 and ML6 were widened from 2 to 4 um.
+- A metal 4 bridge of N1 landed 0.265 um from the riser of CPW1's bottom plate, also N1, and failed m4.2. A bridge now keeps 1 um from metal 4 of its own net too, unless it lands on it.
 
 ## 7. Open items
 
@@ -185,3 +190,68 @@ The resting figures below come from a scratch deck that is not kept in the proje
 | 45 and 72 um | 4.5 x 4.5 um | 0.490 |
 | 60 and 96 um | 5 x 5 um | 0.487 |
 - The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers are unchanged.
+
+## 8. Layout
+
+The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 278 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 23,889 um2.
+
+### 8.1 Floorplan
+
+The devices and standard cells stand in one row. A channel of metal 3 tracks runs below the row and another above it, and the MIM capacitors stand in a row above the upper channel. Sources, drains, bodies and cell pins reach the lower channel on metal 2, gates reach the upper one on metal 2, and the MIM plates come down to it on metal 4. A net with pins in both channels crosses the row on a metal 4 bridge. The groups of the row are listed below from left to right.
+
+| Group | Contents |
+|---|---|
+| Logic | Delay line, the six phase gates, the drivers of P1 to P4 |
+| PW1 well | MW1B, MW1A, MN1, MW1C |
+| Left of the centre | MP1, the driver of Q6, ML6, MH6, MB6, MP3 |
+| VBB well | MN4, MN3 |
+| Right of the centre | MP4, MB5, MH5, ML5, the driver of Q5, MP2 |
+| PW2 well | MW2C, MN2, MW2A, MW2B |
+
+The MIM row is mirrored about the centre of MN4 and MN3, with C1, CPW1, C3, C6 and CB6 to the left and CB5, C5, C4, CPW2 and C2 to the right, so that each half of the doubler stands under its boost capacitor and the gate capacitor it drives. The delay line and the phase gates share one group with the main drivers, so that only driver outputs and the gate outputs X5 and X6 cross the row. MP1 and MP2 stand inward of their wells, next to MP3 and MP4. This keeps N3 and N4 short at the cost of a few um on N1 and N2, because C3 to C6 are a ninth to a fifth of C1 and C2 and a fF on N3 to N6 takes that much more of their swing.
+
+Each of the three wells is one p-well in deep n-well, closed by an n-well ring on VDD. Every g5v0d10v5 device has a guard ring of its own, which also taps its body, so each transfer p-well is tapped by the rings of its four switches. VDD, VSS, GCLK and VBB are labelled on their metal 3 tracks in the top cell.
+
+### 8.2 Matching
+
+C1 and C2 are one generated cell placed at mirrored positions, and so are C3 and C4, C5 and C6, CPW1 and CPW2, and CB5 and CB6. MN1 and MN2, MP1 and MP2 and each pair of well switches are one generated cell for both devices, and the two transfer wells are drawn in mirrored order. The routing is not mirrored, because P2 and P4 cross the row from the logic group.
+
+### 8.3 Extraction
+
+Magic extracts the flattened layout with capacitance only (parasitics "c") and finds 1433 fF of wiring capacitance. It gives the p-well over deep n-well as an area capacitor of 120 aF/um2. With the wiring that makes 44.6 fF from PW1 and 43.6 fF from PW2 to VDD and 16.6 fF from VBB to VDD, so the schematic no longer holds estimated well or wire capacitors. The wiring capacitance of the pumped nodes is listed below, from the netlist of `signoff run signoff/pump.toml`. Capacitance to the other plate of a node's own capacitor adds to that capacitor and costs no swing.
+
+| Node | Total (fF) | To the other plate (fF) | To VSS (fF) | Largest other part (fF) |
+|---|---|---|---|---|
+| N1 | 148.6 | 96.9 | 14.4 | 22.9 to PW1 |
+| N2 | 144.9 | 97.4 | 13.4 | 22.4 to PW2 |
+| N3 | 35.1 | 11.7 | 9.2 | 4.0 to P4 |
+| N4 | 35.0 | 12.1 | 10.3 | 3.4 to N5 |
+| N5 | 45.0 | 21.0 | 9.1 | 5.0 to VBB |
+| N6 | 49.6 | 21.7 | 10.3 | 6.0 to VBB |
+| T5 | 100.1 | 69.1 | 14.6 | 4.0 to T6 |
+| T6 | 100.7 | 69.5 | 15.1 | 4.0 to T5 |
+| PW1 | 93.7 | 22.9 | 3.6 | 44.6 to VDD |
+| PW2 | 89.3 | 22.4 | under 3 | 43.6 to VDD |
+
+### 8.4 Output current
+
+The output current of the iout bench on the extracted core and on the schematic is listed below. The extracted figures at ss_m40_1v62 come from `signoff run signoff/pump.toml`, those at tt from `signoff sim signoff/pump.toml iout --corner tt`, and the schematic figures from `signoff sim signoff/alsib.toml iout` at the same corners. The first row is the schematic before the doubler was resized (Section 6), with the estimated capacitors already removed.
+
+| Netlist | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C |
+|---|---|---|---|---|
+| Schematic, first doubler sizes (uA) | 103.77 | 101.24 | 158.58 | 155.65 |
+| Schematic (uA) | 103.61 | 101.10 | 158.41 | 155.49 |
+| Extracted core (uA) | 100.17 | 97.27 | 159.67 | 155.30 |
+| n56_over_vdd_v, extracted core (V) | 0.129 | 0.116 | 0.321 | 0.312 |
+| n56_over_vdd_v, schematic (V) | 0.410 | 0.392 | 0.562 | 0.569 |
+
+The extracted core keeps 96% of the schematic's output current at ss_m40_1v62 and 85 C. The remaining loss was traced on scratch copies of the extracted netlist, which are not kept: with every wiring capacitor removed the core gives the schematic's 103.8 uA, and on the drawing before the last doubler sizes the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The ff corner and the macro's other benches were not run on this drawing for this section.
+
+### 8.5 Faults
+
+Two planted faults check that the sign-off of the drawn pump catches a slip. Both are listed in signoff/pump.toml and were caught in the run above.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| layout_mim_plates_swapped | Plates of C5 swapped in the layout script | lvs |
+| pump_main_caps_small | C1 and C2 at 23.2 um in the schematic and the script | spec:iout, 40.4 uA at ss_m40_1v62 and 85 C |
