@@ -14,8 +14,8 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: crossings enable-timing startup-settling pwell-fine all netlist schematics rtl pump trim startup iout offset divider offset-codes \
-        extract model datasheet unit test clean check-corner check-seed check-trim
+.PHONY: crossings enable-timing dnw-junction all netlist schematics rtl pump trim startup iout offset divider offset-codes \
+        pump_alone pwell extract model datasheet unit test clean check-corner check-seed check-trim
 
 all: netlist
 
@@ -60,17 +60,17 @@ check-trim:
 	  *) [ "$(TRIM)" -le 31 ] || { echo "error: TRIM must be a code from 0 to 31, not '$(TRIM)'"; exit 2; };; esac
 
 # TRIM=N holds another code on the pins in place of the committed one
-pump startup: check-corner check-trim netlist
+pump startup: check-corner check-trim netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TRIM),--at trim_code=$(TRIM)) --out build/signoff/$@.$(CORNER)
 
-iout offset divider pump_alone: check-corner netlist
+iout offset divider pump_alone pwell: check-corner netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/$@.$(CORNER)
 
-trim: check-corner check-seed netlist rtl
+trim: check-corner check-seed netlist rtl layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --seed $(SEED) --out build/signoff/trim.$(CORNER)
 
 # offset at codes 0, 16 and 31, without mismatch (a recorded run, not in CI)
-offset-codes: check-corner netlist
+offset-codes: check-corner netlist layout
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at trim=0,16,31 --out build/signoff/offset-codes.$(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -151,25 +151,22 @@ clean:
 # ----------------------------------------------------------------------------
 
 # shortest block benches at the crossed corners
-crossings: netlist
+crossings: netlist layout
 	signoff sim benches/crossings.toml iout iout_offstate pwell divider offset -j 4 --out build/signoff/crossings
 	signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u \
 	    --out build/signoff/crossings-open
 
 # pump bench with EN rising at the clock gate's closing edge
-enable-timing: netlist
+enable-timing: netlist layout
 	signoff sim $(CONFIG) pump --corner tt,ss_m40_1v62,ff_85_1v98 --at t_enable=10n -j 3 --out build/signoff/enable-timing
 
-# level after start-up, followed to 6 and 12 us at tt
-startup-settling: netlist
-	signoff sim $(CONFIG) startup --corner tt --at t_stop=6u,12u -j 2 --out build/signoff/startup-settling
 
-# first 300 ns of a pump-down at a 10 ps step, for the peak forward bias of the p-wells
-pwell-fine: netlist
-	signoff sim $(CONFIG) pwell --corner tt,ss_m40_1v62,ff_85_1v98 -j 3 --out build/signoff/pwell-fine
+# net charge of the kit's deep n-well junction in periodic reverse bias
+dnw-junction:
+	signoff sim benches/crossings.toml dnw_junction --corner ss_m40_1v98,ff_85_1v62 -j 2 --out build/signoff/dnw-junction
 
 # trimmed level over 30 mismatch samples at tt, each trimmed by its own search
 .PHONY: trim-mismatch
 trim-mismatch: JOBS ?= 4
-trim-mismatch: netlist rtl
+trim-mismatch: netlist rtl layout
 	signoff sim $(CONFIG) trim --corner tt --samples 30 -j $(JOBS) --out build/signoff/trim-mismatch

@@ -46,7 +46,7 @@ xprobe vdd vbb xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpum
 + alsib_pump_probes
 
 .ic v(vbb)=0
-* t_stop is raised by make startup-settling to follow the level after start-up
+* t_stop can be raised with --at to follow the level longer
 .param t_stop = 4u
 .tran 0.1n {t_stop}
 

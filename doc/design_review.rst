@@ -70,7 +70,7 @@ The findings below were raised against the plan before any circuit was designed,
      - The plan listed 6 PMOS in the core where the reference has MP1 to MP8.
      - moderate
      - The core has 2 transfer NMOS, 8 PMOS and 6 capacitors.
-     - schematic netlist of alsib_pump; LVS once drawn (pending). The first cut holds N5 and N6 low with the NMOS pair MN3 and MN4 in place of MP5 to MP8, for the reason given in the pump note, so the core has 4 PMOS. That change waits for its own review (pending).
+     - LVS of the drawn alsib_pump in signoff/pump.toml. The core holds N5 and N6 low with the NMOS pair MN3 and MN4 in place of MP5 to MP8, for the reason given in the pump note, so it has 4 PMOS of g5v0d10v5 besides the doubler. The review of the first cut found that change sound (RV-6).
    * - DR-11
      - CI time was given without counting runs, and the offset ramp took half of it.
      - moderate
@@ -100,7 +100,7 @@ A second reading of the plan and the specification gave the cases below. Nothing
      - The level and ripple rows are judged on the schematic pump, so layout strays that raise the ripple from 51 to 62 mV would pass CI.
      - serious
      - The drawn pump gets its own analog configuration with the level, ripple and iout rows on the extracted core, and those runs join the CPU count.
-     - not built yet: the pump is not drawn (pending)
+     - The drawn pump's own configuration (signoff/pump.toml: DRC, LVS, extracted iout). In signoff/alsib.toml alsib_pump has its layout, so every bench that holds the pump, the level and ripple rows among them, simulates the extracted core.
    * - SR-2
      - The pump bench holds a committed TRIM code, which need not be the code that the search finds at typical. A stale or hand-picked code could pass the level row at every corner.
      - moderate
@@ -124,35 +124,35 @@ The first cut on the schematic was read against the specification and the plan, 
    * - RV-1
      - N5 and N6 swing from VBB to VBB + 0.93 VDD only, so the transfer gates never rise above the supply (+0.58 V at ss_m40_1v62), against the specification's pump.
      - serious
-     - RV1_FIX
-     - RV1_TEST
+     - A cross-coupled doubler (CB5 and CB6, MB5, MB6, MH5, MH6, ML5 and ML6, all g5v0d10v5) drives the bottom plates of C5 and C6 to about 1.7 VDD, so N5 and N6 rise above VDD while MN3 and MN4 still hold their low level at VBB.
+     - own row transfer_gate_drive (iout.n56_over_vdd_v at least 0 V) at every corner, on the extracted core
    * - RV-2
      - With the loop open, the pump alone at ss, -40 C, 1.98 V and cap high pumps VBB to -1.654 V and puts 5.537 V across MP1.
      - serious
-     - RV2_FIX
-     - RV2_TEST
+     - C3 and C4 were cut to 11 x 11 um, which lowers the swing of N3 and N4.
+     - row device_voltage_open of the crossings configuration (pump alone, never gated, 4 us at ss_m40_1v98_rc_high, extracted core), recorded by ``make crossings`` in the README
    * - RV-3
      - The p-well row is read at the bench's time step, 24 to 67 mV under the peak at a 10 ps step.
      - moderate
-     - RV3_FIX
-     - RV3_TEST
+     - The p-well row is read from its own bench, the first 300 ns of a pump-down of the pump alone at a 10 ps step. The well switches were widened to meet it on the extracted core.
+     - own row pwell_bias (pwell.pwell_fwd_v) at every corner, on the extracted core; the same bench at the four crossings by ``make crossings``
    * - RV-4
      - The deep n-well junctions are fixed 45 fF capacitors, because the kit's diode_pw2dn seemed to pass net charge, a figure that fell 70 times with the time step.
      - moderate
-     - RV4_FIX
-     - RV4_TEST
+     - Rerun with reltol 1e-4 and with Gear integration, the kit's diode_pw2dn passes no net charge in periodic reverse bias (under 0.001 fC in 10 periods at every setting), so the first cut's figure was an integration error of its deck. The estimated well and wire capacitors left the schematic, and each transfer p-well is tapped by a ring.
+     - ``make dnw-junction`` (recorded in the README); p-well and iout rows on the extracted core
    * - RV-5
      - After a supply ramp the level sits 33 mV above -1.000 V from 4 to 6 us (tt), because a step on VREF reaches tap 16 as 0.441 of it and decays over 4.9 us.
      - moderate
-     - RV5_FIX
-     - RV5_TEST
+     - The divider's resistor bodies sit on an n-well tied to VREF, so a step on VREF reaches tap 16 as 5/11 of it, the complement of the 6/11 that the speed-up capacitors set for VBB.
+     - own row startup_level (highest VBB from 2.5 to 4 us after the supplies start to ramp, within -1.000 V +/- 25 mV) at every corner
    * - RV-6
      - The full replica behind SENSE_REF and the NMOS pair MN3 and MN4 were found sound. No probe watched N5 and N6 going below VBB at the first edge of a pump-down, the start-up bench had no stress or p-well probe, and P1 to P6 were not probed against the limit of the 1.8 V devices.
      - minor
-     - Both changes are kept. RV6_FIX
-     - RV6_TEST
+     - Both changes are kept, and their open items are closed. The iout, pump-down, p-well and start-up benches carry probes on the stress of every g5v0d10v5 device, on P1 to P4, Q5 and Q6 against the rails (lv_max_v), and on N5 and N6 below VBB (n56_fwd_v).
+     - start-up bench figures vdev_max_v, lv_max_v, pwell_fwd_v and n56_fwd_v, with known-answer tests of the probes. lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply and stays open in the pending list.
    * - RV-7
      - At ss_m40_1v62, N1 is still +45 mV when MP1 turns off, about 9 uA of output current.
      - minor
-     - RV7_FIX
-     - RV7_TEST
+     - None. N1 is 35 mV above VSS when the current of MP1 falls under 1 uA at ss_m40_1v62, which costs at most 6.9 uA, and the output current meets its row with more margin than that.
+     - iout row at ss_m40_1v62, -40 and 85 C, on the extracted core

@@ -10,8 +10,8 @@
 
 #                  W      L      nf
 set size(MN)     {10     0.5    2}
-set size(MWA)    {30     0.5    4}
-set size(MWB)    {48     0.5    4}
+set size(MWA)    {90     0.5    12}
+set size(MWB)    {96     0.5    8}
 set size(MWC)    {1      0.5    1}
 set size(MNX)    {1      0.5    1}
 set size(MP)     {16     0.5    2}
@@ -24,7 +24,7 @@ set size(ML)     {4      0.5    1}
 set mim(C)       33.2
 set mim(CB)      11
 set mim(CT)      15
-set mim(CPW)     5
+set mim(CPW)     5.75
 set mim(CQ)      28
 
 # ----------------------------------------------------------------------------

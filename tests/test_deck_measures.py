@@ -191,3 +191,20 @@ class PumpProbes(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Junction(unittest.TestCase):
+
+    RUNS = ("charge_trap_50ps_fc", "charge_trap_20ps_fc", "charge_reltol_50ps_fc", "charge_gear_50ps_fc")
+
+    def test_known_charge_in_every_run(self):
+        # 1 uA drawn from the supply for 200 ns
+        found = figures("junction_known.sp")
+        for name in self.RUNS:
+            self.assertAlmostEqual(found[name], 200.0, delta=0.5, msg=name)
+        self.assertAlmostEqual(found["pw_swing_v"], 0.5, delta=0.001)
+
+    def test_missing_supply_gives_no_charge(self):
+        found = figures("junction_no_supply.sp")
+        for name in self.RUNS:
+            self.assertNotIn(name, found)

@@ -197,27 +197,29 @@ C {lab_pin.sym} -970 250 0 0 {name=l120 lab=N5}
 C {lab_pin.sym} -930 280 0 1 {name=l121 lab=VBB}
 C {lab_pin.sym} -930 250 0 1 {name=l122 lab=PW2}
 T {P-well switches: A and B follow the lower terminal, C ties the well while the transfer NMOS is on} -1200 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 250 0 0 {name=MW1A W=30 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 250 0 0 {name=MW1A W=90 L=0.5 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -780 220 0 1 {name=l123 lab=PW1}
 C {lab_pin.sym} -820 250 0 0 {name=l124 lab=VBB}
 C {lab_pin.sym} -780 280 0 1 {name=l125 lab=N1}
 C {lab_pin.sym} -780 250 0 1 {name=l126 lab=PW1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -650 250 0 0 {name=MW1B W=48 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -650 250 0 0 {name=MW1B W=96 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -630 220 0 1 {name=l127 lab=PW1}
 C {lab_pin.sym} -670 250 0 0 {name=l128 lab=N1}
 C {lab_pin.sym} -630 280 0 1 {name=l129 lab=VBB}
 C {lab_pin.sym} -630 250 0 1 {name=l130 lab=PW1}
+T {90 um: the well follows N1 below VBB, and with B both first edges of a pump-down stay under 0.47 V} -820 310 0 0 0.2 0.2 {}
+T {96 um: the well back on VBB as N1 rises, which with A costs 13 uA at ss} -820 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 250 0 0 {name=MW1C W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -480 220 0 1 {name=l131 lab=PW1}
 C {lab_pin.sym} -520 250 0 0 {name=l132 lab=N6}
 C {lab_pin.sym} -480 280 0 1 {name=l133 lab=N1}
 C {lab_pin.sym} -480 250 0 1 {name=l134 lab=PW1}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -350 250 0 0 {name=MW2A W=30 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -350 250 0 0 {name=MW2A W=90 L=0.5 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -330 220 0 1 {name=l135 lab=PW2}
 C {lab_pin.sym} -370 250 0 0 {name=l136 lab=VBB}
 C {lab_pin.sym} -330 280 0 1 {name=l137 lab=N2}
 C {lab_pin.sym} -330 250 0 1 {name=l138 lab=PW2}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 250 0 0 {name=MW2B W=48 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 250 0 0 {name=MW2B W=96 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -180 220 0 1 {name=l139 lab=PW2}
 C {lab_pin.sym} -220 250 0 0 {name=l140 lab=N2}
 C {lab_pin.sym} -180 280 0 1 {name=l141 lab=VBB}
@@ -227,13 +229,13 @@ C {lab_pin.sym} -30 220 0 1 {name=l143 lab=PW2}
 C {lab_pin.sym} -70 250 0 0 {name=l144 lab=N5}
 C {lab_pin.sym} -30 280 0 1 {name=l145 lab=N2}
 C {lab_pin.sym} -30 250 0 1 {name=l146 lab=PW2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 250 0 0 {name=CPW1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 250 0 0 {name=CPW1 model=cap_mim_m3_1 W=5.75 L=5.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 220 0 1 {name=l147 lab=PW1}
 C {lab_pin.sym} 150 280 0 1 {name=l148 lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 250 0 0 {name=CPW2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 250 0 0 {name=CPW2 model=cap_mim_m3_1 W=5.75 L=5.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 220 0 1 {name=l149 lab=PW2}
 C {lab_pin.sym} 300 280 0 1 {name=l150 lab=N2}
-T {50 fF: the well follows the fall of N1 before switch A turns on} 130 310 0 0 0.2 0.2 {}
+T {70 fF: the well follows the fall of N1 before switch A turns on} 130 310 0 0 0.2 0.2 {}
 T {N5 and N6 held low at VBB by a cross-coupled NMOS pair in the VBB p-well} -1200 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1100 600 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -1080 570 0 1 {name=l151 lab=N5}

@@ -6,7 +6,7 @@ The pump is the cross-coupled hybrid pumping circuit with an auxiliary pump of "
 
 - N3 and N4 drive the gates of MP1 and MP2. Their high level is held at VBB by the cross-coupled PMOS MP3 and MP4 (the auxiliary pump), so they swing between VBB and about VBB - 0.93 VDD. MP1 then sees about -2.5 V on its gate at the slow corner and discharges N1 to within 10 mV of VSS. A gate at -VDD would barely do so, because the threshold of the g5v0d10v5 PMOS is 1.51 V at ss and -40 C with its n-well 1.62 V above its source.
 - N5 and N6 drive the gates of MN2 and MN1. Their low level is held at VBB by the cross-coupled NMOS MN3 and MN4 in a p-well on VBB, so they swing between VBB and about VBB + 0.93 VDD. A transfer NMOS then has no gate drive while it should be off, and about 0.93 VDD while it transfers.
-- Each transfer NMOS sits in a p-well of its own in deep n-well on VDD. Switch A (gate on VBB) and switch B (gate on the main node) form the cross-coupled pair that gives the well the lower of the main node and VBB. Switch C (gate on the transfer gate node) ties the well to the main node while the transfer NMOS is on, which removes the body effect during the transfer and keeps the well defined while the pump rests. A 50 fF MIM capacitor from each well to its main node makes the well follow the fast fall of the main node before switch A turns on.
+- Each transfer NMOS sits in a p-well of its own in deep n-well on VDD. Switch A (gate on VBB) and switch B (gate on the main node) form the cross-coupled pair that gives the well the lower of the main node and VBB. Switch C (gate on the transfer gate node) ties the well to the main node while the transfer NMOS is on, which removes the body effect during the transfer and keeps the well defined while the pump rests. A 70 fF MIM capacitor from each well to its main node makes the well follow the fast fall of the main node before switch A turns on.
 
 The reference gives the boost of N5 and N6 to the four PMOS MP5 to MP8. They are replaced here by the NMOS pair MN3 and MN4. The low level of N5 and N6 must follow VBB within about 0.3 V, and a PMOS can hold a node near VBB only with its gate about 1.5 V below VBB, while the same gate must sit within about 1.3 V of the high level of N5 in the other phase. That is a swing of two supplies, which no node driven by one supply has, so a PMOS anchor either leaks in one phase or does not conduct in the other. The core therefore holds 4 PMOS (MP1 to MP4), 10 NMOS (MN1 to MN4 and six well switches) and 8 MIM capacitors.
 
@@ -51,22 +51,22 @@ The sizes of the core are listed below, and the same reasons are written beside 
 | Device | Type | Size | Between, gate | Reason |
 |---|---|---|---|---|
 | C1, C2 | cap_mim_m3_1 | 33.2 x 33.2 um, 2.23 pF | N1-P1, N2-P2 | 4.33 pC a period at ff, 97.5 to 101.4 uA at ss |
-| C3, C4 | cap_mim_m3_1 | 14 x 14 um, 0.40 pF | N3-P3, N4-P4 | 0.93 of VDD on N3 against the gate of MP1 |
-| C5, C6 | cap_mim_m3_1 | 12 x 12 um, 0.30 pF | N5-P5, N6-P6 | 0.93 of VDD on N6 against the gate of MN1 |
-| CPW1, CPW2 | cap_mim_m3_1 | 5 x 5 um, 50 fF | PW1-N1, PW2-N2 | Well follows the fall of N1 |
+| C3, C4 | cap_mim_m3_1 | 11 x 11 um, 0.25 pF | N3-P3, N4-P4 | 0.89 of VDD on N3 against the gate of MP1 |
+| C5, C6 | cap_mim_m3_1 | 15 x 15 um, 0.46 pF | N5-P5, N6-P6 | N6 above VDD against the gate of MN1 and its wiring |
+| CPW1, CPW2 | cap_mim_m3_1 | 5.75 x 5.75 um, 70 fF | PW1-N1, PW2-N2 | Well follows the first fall of N1, against its lift on the first rise |
 | MN1, MN2 | nfet_g5v0d10v5 | 10/0.5, nf 2 | N1-VBB gate N6, N2-VBB gate N5 | N1 within 1 mV of VBB at the end of a transfer at ss |
 | MP1, MP2 | pfet_g5v0d10v5 | 16/0.5, nf 2 | N1-VSS gate N3, N2-VSS gate N4 | N1 from +0.5 V to 10 mV in 7.5 ns at ss |
 | MP3, MP4 | pfet_g5v0d10v5 | 2/0.5 | N3-VBB gate N4, N4-VBB gate N3 | Only the drift of N3 and N4 |
 | MN3, MN4 | nfet_g5v0d10v5 | 1/0.5 | N5-VBB gate N6, N6-VBB gate N5 | Only the drift of N5 and N6 |
-| MW1A, MW2A | nfet_g5v0d10v5 | 30/0.5, nf 4 | PW1-N1, PW2-N2, gate VBB | Well follows a main node below VBB |
-| MW1B, MW2B | nfet_g5v0d10v5 | 48/0.5, nf 4 | PW1-VBB gate N1, PW2-VBB gate N2 | Well back on VBB within the rise of the main node |
+| MW1A, MW2A | nfet_g5v0d10v5 | 90/0.5, nf 12 | PW1-N1, PW2-N2, gate VBB | Well follows a main node below VBB, and with B holds the first edges under 0.47 V |
+| MW1B, MW2B | nfet_g5v0d10v5 | 96/0.5, nf 8 | PW1-VBB gate N1, PW2-VBB gate N2 | Well back on VBB within the rise of the main node, 13 uA at ss with A |
 | MW1C, MW2C | nfet_g5v0d10v5 | 1/0.5 | PW1-N1 gate N6, PW2-N2 gate N5 | Well tied while the transfer NMOS is on |
 
 The main drivers end in an inverter of 12.6/0.15 NMOS and 12.6/0.15 PMOS (nf 2). It carries the pumped charge, with a bump of 0.13 V on P1 as a transfer starts and a droop of 0.17 V as a discharge starts at ss, and makes P1 and P2 fall in 0.13 ns and rise in 0.34 ns. The rise is kept slower than the fall on purpose, so that switch B can hold the well while the main node rises. The auxiliary drivers end in 5/10 um inverters, and all 82 logic and driver devices are 1.8 V devices between VDD and VSS. Estimated wire loads are 40 fF on P1 and P2 (bottom plate and route) and 20 fF on N1 and N2.
 
 ## 5. Results
 
-Every figure below is from the schematic. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. Its figures come from `signoff sim signoff/alsib.toml iout --corner ss_m40_1v62 --out build/signoff/pump` and, for the other corners, from the same command with `--corner tt --at temp=27` and with `--corner ff_85_1v98 --at temp=85`. They are listed below.
+Every figure below is from the schematic unless marked. Outside Section 5.2 the figures were taken with the earlier well switches (30 and 48 um, CPW1 and CPW2 at 5 um), and Section 8.4 gives the output current with the present ones. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. Its figures come from `signoff sim signoff/alsib.toml iout --corner ss_m40_1v62 --out build/signoff/pump` and, for the other corners, from the same command with `--corner tt --at temp=27` and with `--corner ff_85_1v98 --at temp=85`. They are listed below.
 
 | Figure | ss, -40 C | ss, 85 C | tt, 27 C | ff, 85 C | Limit or budget |
 |---|---|---|---|---|---|
@@ -95,16 +95,24 @@ The doubler drives the high level of N5 and N6 above VDD. The iout bench prints 
 
 ### 5.2 Transfer p-well forward bias
 
-The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The figures below come from the pwell bench run by `signoff sim` at each corner, on the schematic and on the extracted core of the drawn layout, with the CPU time of each run.
+The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The extracted figures below come from `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98`, which simulates the extracted core of the drawn layout, and the schematic figures from the same command with `--schematic`. The last column is the open-loop crossing of Section 5.3, run by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98_rc_high` on the extracted core only. The run time is the elapsed time that ngspice reports.
 
 | Corner | tt | ss_m40_1v62 | ff_85_1v98 | ss_m40_1v98_rc_high |
 |---|---|---|---|---|
-| pwell_fwd_v, schematic (V) | 0.589 | 0.565 | 0.595 | 0.645 |
-| pwell_fwd_v, extracted core (V) | 0.491 | 0.496 | 0.476 | 0.514 |
-| CPU time, schematic (s) | 40.5 | 38.8 | 33.6 | 41.9 |
-| CPU time, extracted core (s) | 43.1 | 45.0 | 38.0 | 52.4 |
+| pwell_fwd_v, extracted core (V) | 0.435 | 0.458 | 0.411 | 0.465 |
+| pwell_fwd_v, schematic (V) | 0.496 | 0.491 | 0.493 | not run |
+| Run time, extracted core (s) | 42.9 | 47.7 | 37.4 | 40.1 |
+| Run time, schematic (s) | 32.0 | 35.1 | 32.1 | |
 
-The last column is the open-loop crossing of Section 5.3, run from the crossings configuration. The schematic exceeds the 0.5 V limit because its estimated well and wire capacitors are gone (Section 6). On the extracted core the margin is 4 mV at ss_m40_1v62, and the crossing misses the limit by 14 mV. There the two peaks are nearly equal: PW1 0.514 V above N1 at the first fall of N1 (7.2 ns) and PW2 0.512 V above VBB at the first rise of N2 (7.7 ns).
+Of the corners above, the smallest margin is 35 mV, at the open-loop crossing on the extracted core. There the two peaks are nearly equal: PW1 0.463 V above N1 at the first fall of N1 (7.07 ns) and PW2 0.466 V above VBB at the first rise of N2 (7.39 ns). At ss_m40_1v62 the fall of N1 sets the peak (0.457 V at 8.5 ns), and the rise of N2 reads 0.421 V. These peaks were read on scratch copies of the two runs that save the four differences, which are not kept in the project. The schematic lacks the deep n-well junction and the wiring of the drawing (Section 6), so the row is judged on the extracted core.
+
+The other four crossings were run on the extracted core by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98,ff_85_1v62,ss_m40_1v62_rc_high,ff_85_1v98_rc_low`, and their figures are listed below.
+
+| Corner | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low |
+|---|---|---|---|---|
+| pwell_fwd_v, extracted core (V) | 0.481 | 0.384 | 0.441 | 0.426 |
+
+At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.482 V against 0.444 V for the rise of N2), so the margin there is 19 mV. On a scratch drawing with CPW1 and CPW2 at 6 um, that corner read 0.475 V and ss_m40_1v98_rc_high 0.472 V.
 
 ### 5.3 Pump-down and open loop
 
@@ -174,26 +182,18 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - With every wiring capacitor removed from a scratch copy of the extracted netlist, the core gave the schematic's 103.8 uA, and removing only the capacitance of the logic nets gave back 7.5 uA. The delay line stood at the left end while the gates of X5 and X6 and the drivers of P2 and P4 stood in the middle and at the right, so G0, G0B, G3 and G3B carried 24 to 36 fF and X2 and X4 ran 200 um. The slower phase edges left N1 57 mV and N2 108 mV above VSS at the end of their discharge, against 7 and 9 mV on the schematic. The delay line, all phase gates and the four main drivers now share one group, and each metal 4 bridge stands where it lengthens its tracks least, which brought the current at ss_m40_1v62 and -40 C from 95.6 to 99.8 uA.
 - With that floorplan N5 and N6 peaked 0.12 V under VDD on the extracted core at ss_m40_1v62, against 0.32 V above it on the schematic, so the transfer_gate_drive row of the macro would fail once judged on the layout. About 23 fF of wiring on N5 passes only 0.87 of the swing of P5 to N5, against 0.94 on the schematic. C5 and C6 were enlarged from 12 to 15 um, which with the larger doubler gives 0.116 V above VDD at 85 C. The larger C5 slows the fall of P5, which cost 8 uA at 85 C with 60 fF added on P5, so ML5 and ML6 were widened from 2 to 4 um.
 - A metal 4 bridge of N1 landed 0.265 um from the riser of CPW1's bottom plate, also N1, and failed m4.2. A bridge now keeps 1 um from metal 4 of its own net too, unless it lands on it.
+- On the first extracted core the p-well forward bias read 0.476 to 0.496 V and 0.514 V at the open-loop crossing, with PW1 above N1 at the first fall of N1 and PW2 above VBB at the first rise of N2. Within these first edges the well switches act mostly as capacitors. The gate of switch A couples the well to VBB, which helps at the rise, and the gate of switch B couples it to the main node, as CPW1 does, which helps at the fall. A 5 x 5 um MIM capacitor from each well to VBB, which lowered the peak on the schematic, raised it on the extracted core to 0.537 V at tt and 0.578 V at the crossing (60 and 72 um switches), because together with the drawn deep n-well junction it held the well up while N1 fell. It is not used. Switch A was widened from 30 to 90 um, switch B from 48 to 96 um and CPW1 and CPW2 from 5 to 5.75 um, which gives 0.465 V at the crossing. Narrower switches left the crossing at 0.475 to 0.485 V (60 and 72 um, 75 and 72 um, 75 and 96 um, and 90 and 72 um with CPW at 6 um), CPW at 5.5 um gave 0.469 V, and 105 and 120 um gave only 0.468 V. The wider switches cost 13 uA of output current at ss_m40_1v62, against 6.5 uA for 60 and 72 um.
 
 ## 7. Open items
 
 - The boost of N5 and N6 by the NMOS pair MN3 and MN4, in place of MP5 to MP8 of the reference, changes the core of the plan and has not had a design review of its own.
 - Layout is not drawn, so the well areas, the deep n-well capacitance and the wire loads are estimates.
-- The p-well forward bias misses the 0.5 V limit on the extracted core at the open-loop crossing (0.514 V), its margin is 4 mV at ss_m40_1v62 (0.496 V), and the schematic exceeds the limit at every corner (Section 6). Edits of the device sizes in a scratch copy of the extracted netlist at the crossing, without the wiring of larger devices, gave the figures below. The fall of N1 wants a larger CPW and stronger A switches, the rise of N2 a smaller CPW and stronger B switches, so only wider A and B switches help both.
-
-| A and B switches | CPW1, CPW2 | pwell_fwd_v (V) |
-|---|---|---|
-| 30 and 48 um | 5 x 5 um | 0.514 |
-| 30 and 48 um | 4 x 4 um | 0.549 |
-| 45 and 48 um | 5 x 5 um | 0.508 |
-| 45 and 72 um | 5 x 5 um | 0.496 |
-| 45 and 72 um | 4.5 x 4.5 um | 0.490 |
-| 60 and 96 um | 5 x 5 um | 0.487 |
+- The p-well forward bias meets its limit at every corner, but with 19 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
 - The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers are unchanged.
 
 ## 8. Layout
 
-The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 278 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 23,889 um2.
+The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 278 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 24,833 um2.
 
 ### 8.1 Floorplan
 
@@ -218,34 +218,37 @@ C1 and C2 are one generated cell placed at mirrored positions, and so are C3 and
 
 ### 8.3 Extraction
 
-Magic extracts the flattened layout with capacitance only (parasitics "c") and finds 1433 fF of wiring capacitance. It gives the p-well over deep n-well as an area capacitor of 120 aF/um2. With the wiring that makes 44.6 fF from PW1 and 43.6 fF from PW2 to VDD and 16.6 fF from VBB to VDD, so the schematic no longer holds estimated well or wire capacitors. The wiring capacitance of the pumped nodes is listed below, from the netlist of `signoff run signoff/pump.toml`. Capacitance to the other plate of a node's own capacitor adds to that capacitor and costs no swing.
+Magic extracts the flattened layout with capacitance only (parasitics "c") and finds 1604 fF of wiring capacitance. It gives the p-well over deep n-well as an area capacitor of 120 aF/um2. With the wiring that makes 66.0 fF from PW1 and 64.5 fF from PW2 to VDD and 17.7 fF from VBB to VDD, so the schematic no longer holds estimated well or wire capacitors. The wiring capacitance of the pumped nodes is listed below, from the netlist of `signoff run signoff/pump.toml`. Capacitance to the other plate of a node's own capacitor adds to that capacitor and costs no swing.
 
 | Node | Total (fF) | To the other plate (fF) | To VSS (fF) | Largest other part (fF) |
 |---|---|---|---|---|
-| N1 | 148.6 | 96.9 | 14.4 | 22.9 to PW1 |
-| N2 | 144.9 | 97.4 | 13.4 | 22.4 to PW2 |
-| N3 | 35.1 | 11.7 | 9.2 | 4.0 to P4 |
-| N4 | 35.0 | 12.1 | 10.3 | 3.4 to N5 |
-| N5 | 45.0 | 21.0 | 9.1 | 5.0 to VBB |
-| N6 | 49.6 | 21.7 | 10.3 | 6.0 to VBB |
-| T5 | 100.1 | 69.1 | 14.6 | 4.0 to T6 |
-| T6 | 100.7 | 69.5 | 15.1 | 4.0 to T5 |
-| PW1 | 93.7 | 22.9 | 3.6 | 44.6 to VDD |
-| PW2 | 89.3 | 22.4 | under 3 | 43.6 to VDD |
+| N1 | 172.6 | 97.5 | 15.2 | 40.7 to PW1 |
+| N2 | 169.4 | 97.9 | 13.7 | 40.9 to PW2 |
+| N3 | 34.6 | 12.1 | 9.7 | 3.7 to N6 |
+| N4 | 35.4 | 11.7 | 10.9 | 3.4 to N5 |
+| N5 | 45.3 | 21.1 | 9.3 | 5.0 to VBB |
+| N6 | 49.9 | 21.6 | 10.6 | 5.9 to VBB |
+| T5 | 99.9 | 69.1 | 14.0 | 2.5 to P5 |
+| T6 | 100.5 | 70.2 | 15.6 | 4.0 to P6 |
+| PW1 | 144.7 | 40.7 | 1.6 | 66.0 to VDD, 33.8 to VBB |
+| PW2 | 141.3 | 40.9 | 1.1 | 64.5 to VDD, 32.2 to VBB |
 
 ### 8.4 Output current
 
-The output current of the iout bench on the extracted core and on the schematic is listed below. The extracted figures at ss_m40_1v62 come from `signoff run signoff/pump.toml`, those at tt from `signoff sim signoff/pump.toml iout --corner tt`, and the schematic figures from `signoff sim signoff/alsib.toml iout` at the same corners. The first row is the schematic before the doubler was resized (Section 6), with the estimated capacitors already removed.
+The output current of the iout bench on the extracted core and on the schematic is listed below, with the well switches of Section 4. The extracted figures come from `signoff sim signoff/pump.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, whose ss figures equal those of `signoff run signoff/pump.toml`, and the schematic figures from the same command with `--schematic` at tt and ss_m40_1v62. The row with the earlier switches (30 and 48 um, CPW1 and CPW2 at 5 um) is from the sign-off run of that drawing.
 
-| Netlist | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C |
-|---|---|---|---|---|
-| Schematic, first doubler sizes (uA) | 103.77 | 101.24 | 158.58 | 155.65 |
-| Schematic (uA) | 103.61 | 101.10 | 158.41 | 155.49 |
-| Extracted core (uA) | 100.17 | 97.27 | 159.67 | 155.30 |
-| n56_over_vdd_v, extracted core (V) | 0.129 | 0.116 | 0.321 | 0.312 |
-| n56_over_vdd_v, schematic (V) | 0.410 | 0.392 | 0.562 | 0.569 |
+| Figure | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C | ff, -40 C | ff, 85 C |
+|---|---|---|---|---|---|---|
+| iout_ua, schematic (uA) | 93.20 | 90.25 | 147.52 | 144.07 | not run | not run |
+| iout_ua, extracted core (uA) | 87.57 | 84.16 | 146.25 | 141.33 | 213.04 | 207.54 |
+| iout_ua, extracted core, earlier switches (uA) | 100.17 | 97.27 | 159.67 | 155.30 | not run | not run |
+| n56_over_vdd_v, extracted core (V) | 0.135 | 0.122 | 0.327 | 0.317 | 0.507 | 0.491 |
+| n56_over_vdd_v, schematic (V) | 0.410 | 0.391 | 0.562 | 0.569 | not run | not run |
+| vdev_max_v, extracted core (V) | 4.01 | 3.99 | 4.36 | 4.35 | 4.71 | 4.70 |
+| lv_max_v, extracted core (V) | 1.684 | 1.671 | 1.856 | 1.859 | 2.037 | 2.044 |
+| edge_ns, extracted core (ns) | 0.51 | 0.43 | 0.34 | 0.32 | 0.29 | 0.29 |
 
-The extracted core keeps 96% of the schematic's output current at ss_m40_1v62 and 85 C. The remaining loss was traced on scratch copies of the extracted netlist, which are not kept: with every wiring capacitor removed the core gives the schematic's 103.8 uA, and on the drawing before the last doubler sizes the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The ff corner and the macro's other benches were not run on this drawing for this section.
+The wider well switches and CPW1 and CPW2 cost 12.6 uA at ss_m40_1v62 and -40 C and 13.1 uA at 85 C, which leaves 4.2 uA above the 80 uA limit. On a scratch copy of the extracted netlist at ss_m40_1v62 and 85 C, switch B narrowed back to 48 um gave back 6.5 uA and switch A narrowed back to 30 um 1.4 uA, so the gate of switch B on the main node carries half of the loss, and the rest comes with CPW1, CPW2, the larger wells and their wiring. The extracted core keeps 93% of the schematic's output current at ss_m40_1v62 and 85 C. The slowest edge of P1 and P2 at ss_m40_1v62 and -40 C is 0.51 ns, just over the 0.5 ns budget of Section 5. lv_max_v exceeds 1.98 V at ff (Section 7). On the drawing with the earlier switches, scratch copies of the extracted netlist traced the loss against the schematic: with every wiring capacitor removed the core gave the schematic's 103.8 uA, and the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The macro's other benches were not run on this drawing for this section.
 
 ### 8.5 Faults
 
@@ -254,4 +257,4 @@ Two planted faults check that the sign-off of the drawn pump catches a slip. Bot
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_mim_plates_swapped | Plates of C5 swapped in the layout script | lvs |
-| pump_main_caps_small | C1 and C2 at 23.2 um in the schematic and the script | spec:iout, 40.4 uA at ss_m40_1v62 and 85 C |
+| pump_main_caps_small | C1 and C2 at 23.2 um in the schematic and the script | spec:iout, 27.2 uA at ss_m40_1v62 and 85 C |
