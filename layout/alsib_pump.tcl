@@ -21,7 +21,7 @@ set size(MH)     {8      0.5    1}
 set size(ML)     {4      0.5    1}
 
 #                  side
-set mim(C)       33.2
+set mim(C)       34
 set mim(CB)      11
 set mim(CT)      15
 set mim(CPW)     5.75
@@ -85,7 +85,7 @@ set cells(clock) {
     xb2a  inv_1            {A X2   Y B2A}
     xb2b  inv_4            {A B2A  Y B2B}
     xb2c  inv_16           {A B2B  Y P2}
-    xb2d  inv_4            {A B2B  Y P2}
+    xb2d  nand2_4          {A B2B  B B2B  Y P2}
     xb4a  inv_1            {A X4   Y B4A}
     xb4b  inv_2            {A B4A  Y B4B}
     xb4c  inv_8            {A B4B  Y P4}
@@ -95,7 +95,7 @@ set cells(clock) {
     xb1a  inv_1            {A X1   Y B1A}
     xb1b  inv_4            {A B1A  Y B1B}
     xb1c  inv_16           {A B1B  Y P1}
-    xb1d  inv_4            {A B1B  Y P1}
+    xb1d  nand2_4          {A B1B  B B1B  Y P1}
 }
 set cells(left) {
     xb6a  inv_1            {A X6   Y B6A}
@@ -120,6 +120,7 @@ array set access {
     clkdlybuf4s50_1  {3.68  A {0.31 1.18}   X {3.39 2.08}}
     clkdlybuf4s15_1  {3.68  A {0.32 1.19}   X {3.4 2.1}}
     nand2_1          {1.38  A {1.11 1.2}    B {0.26 1.19}  Y {0.7 1.975}}
+    nand2_4          {4.14  A {3.4 1.2}     B {0.5 1.2}    Y {1.52 2.07}}
     nor2_1           {1.38  A {1.12 1.2}    B {0.26 1.2}   Y {0.68 0.56}}
 }
 
@@ -459,9 +460,14 @@ foreach key [lsort [array names xs *,low]] {
             set right [tcl::mathfunc::max {*}$xs($net,$channel)]
             set added [expr {$added + max(0, $left - $x) + max(0, $x - $right)}]
         }
-        lappend order [list $added [expr {abs($x - $middle)}] $x]
+        lappend order [list $added [expr {round(abs($x - $middle) / 0.0025)}] $x]
     }
-    set order [lsort -real -index 0 [lsort -real -index 1 $order]]
+
+    # Distances are counted in half grid steps, so that a tie stays a tie and
+    # the stable sort gives it to the low channel pin. A two-pin net always
+    # ties, and float rounding had put the bridge of P3 over the PW1 well,
+    # which raised its forward bias.
+    set order [lsort -real -index 0 [lsort -integer -index 1 $order]]
     foreach candidate $order {
         set x [lindex $candidate 2]
         set clear 1

@@ -63,7 +63,7 @@ C {lab_pin.sym} -160 -1070 0 0 {name=l32 lab=G0}
 C {lab_pin.sym} -160 -1030 0 0 {name=l33 lab=G3}
 C {lab_pin.sym} -40 -1050 0 1 {name=l34 lab=X6}
 T {Drivers, three inversions from each phase gate} -1200 -930 0 0 0.25 0.25 {}
-T {P1 and P2 end in inv_16 and inv_4 in parallel, 13 um of NMOS for the transfer current} -1200 -905 0 0 0.25 0.25 {}
+T {P1 and P2 end in inv_16 and nand2_4 in parallel, 24 um of PMOS for the rise and 11.7 um of NMOS for the fall} -1200 -905 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} -1100 -850 0 0 {name=xb1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -1140 -850 0 0 {name=l35 lab=X1}
 C {lab_pin.sym} -1060 -850 0 1 {name=l36 lab=B1A}
@@ -73,9 +73,10 @@ C {lab_pin.sym} -1060 -780 0 1 {name=l38 lab=B1B}
 C {sky130_stdcells/inv_16.sym} -1100 -710 0 0 {name=xb1c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -1140 -710 0 0 {name=l39 lab=B1B}
 C {lab_pin.sym} -1060 -710 0 1 {name=l40 lab=P1}
-C {sky130_stdcells/inv_4.sym} -1100 -640 0 0 {name=xb1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -1140 -640 0 0 {name=l41 lab=B1B}
-C {lab_pin.sym} -1060 -640 0 1 {name=l42 lab=P1}
+C {sky130_stdcells/nand2_4.sym} -1100 -640 0 0 {name=xb1d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -1160 -660 0 0 {name=l41 lab=B1B}
+C {lab_pin.sym} -1160 -620 0 0 {name=l175 lab=B1B}
+C {lab_pin.sym} -1040 -640 0 1 {name=l42 lab=P1}
 C {sky130_stdcells/inv_1.sym} -900 -850 0 0 {name=xb2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -940 -850 0 0 {name=l43 lab=X2}
 C {lab_pin.sym} -860 -850 0 1 {name=l44 lab=B2A}
@@ -85,9 +86,10 @@ C {lab_pin.sym} -860 -780 0 1 {name=l46 lab=B2B}
 C {sky130_stdcells/inv_16.sym} -900 -710 0 0 {name=xb2c VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -940 -710 0 0 {name=l47 lab=B2B}
 C {lab_pin.sym} -860 -710 0 1 {name=l48 lab=P2}
-C {sky130_stdcells/inv_4.sym} -900 -640 0 0 {name=xb2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -940 -640 0 0 {name=l49 lab=B2B}
-C {lab_pin.sym} -860 -640 0 1 {name=l50 lab=P2}
+C {sky130_stdcells/nand2_4.sym} -900 -640 0 0 {name=xb2d VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -960 -660 0 0 {name=l49 lab=B2B}
+C {lab_pin.sym} -960 -620 0 0 {name=l176 lab=B2B}
+C {lab_pin.sym} -840 -640 0 1 {name=l50 lab=P2}
 C {sky130_stdcells/inv_1.sym} -700 -850 0 0 {name=xb3a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -740 -850 0 0 {name=l51 lab=X3}
 C {lab_pin.sym} -660 -850 0 1 {name=l52 lab=B3A}
@@ -164,11 +166,11 @@ C {lab_pin.sym} -70 -450 0 0 {name=l100 lab=B6B}
 C {lab_pin.sym} -30 -420 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} -30 -450 0 1 {name=l102 lab=VSS}
 T {Pump capacitors, top plate on the pumped node} -1200 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -100 0 0 {name=C1 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -100 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} -1100 -130 0 1 {name=l103 lab=N1}
 C {lab_pin.sym} -1100 -70 0 1 {name=l104 lab=P1}
-T {2.23 pF: 4.3 pC a period at ff} -1080 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -850 -100 0 0 {name=C2 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
+T {2.33 pF: 4.5 pC a period at ff} -1080 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -850 -100 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} -850 -130 0 1 {name=l105 lab=N2}
 C {lab_pin.sym} -850 -70 0 1 {name=l106 lab=P2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -100 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}

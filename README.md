@@ -11,61 +11,43 @@ ALSIB is a negative gate-bias generator for the antenna switch of a 2.4 GHz radi
              │                   │ DEC                      │
              │              alsib_ctrl <── CLK, EN ──> CMP  │
              │                   │ GCLK                     │
-  VBB <──────┴──────────── alsib_pump (6-phase drivers + core)
+  VBB <──────┴──────────── alsib_pump (drawn: 6-phase drivers, doubler, core)
 ```
 
 ## 1. Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from `signoff run signoff/alsib.toml`, the run that CI makes, unless the row names another run. A dash marks a corner at which the row is not run.
+The pump is drawn (layout/alsib_pump.tcl), and every bench that holds it simulates its extracted core, with the wiring and well capacitance that Magic extracts. The divider, selector, comparator and regulation logic are simulated from their schematics. Every figure below comes from `signoff run` on signoff/alsib.toml, the run that CI makes, @@RUN@@, unless the row names another run. The source column says whether a figure depends on the extracted core. A dash marks a corner at which the row is not run.
 
-| Row | Limit | tt | ss_m40_1v62 | ff_85_1v98 |
-|---|---|---|---|---|
-| Regulates (function_tt, function) | 1 | 1 | 1 | 1 |
-| Level, least negative point of VBB, code 16 (V) | -1.025 to -0.975 | -1.0017 | -0.9997 | -1.0076 |
-| Ripple (mV) | at most 60 (stretch 30) | 31.2 | 22.9 | 42.2 |
-| Pump-down, 0 to -0.900 V (us) | at most 2 | 0.416 | 0.599 | 0.317 |
-| Supply power, 20 uA load (uW) | at most 200 | 81.6 | - | - |
-| Output current at -1.000 V, -40 and 85 C (uA) | at least 80 | - | 101.3 and 97.5 | - |
-| Start-up, supplies ramped over 1 us (us) | at most 3 | 1.24 | 1.53 | 1.07 |
-| Trimmed level, search through d_cosim (V) | -1.025 to -0.975 | -0.9929 (code 16) | - | - |
-| Untrimmed level, sigma of 30 mismatch samples (mV) | at most 33.33 | 10.9 | - | - |
-| Untrimmed level at code 16, no mismatch (mV) | -1025 to -975 | -999.0 | -998.5 | -999.4 |
-| Divider current, VBB at -1.02 V (uA) | at most 2 | 1.52 | 1.86 | 1.28 |
-| Tap step against 0.545 of a VBB step | 0.5396 to 0.5505 | 0.5431 | 0.5428 | 0.5492 |
-| Highest g5v0d10v5 device voltage (V) | at most 5.5 | 4.59 | 4.23 | 4.98 |
-| Transfer p-well forward bias (V) | at most 0.5 | 0.418 | 0.407 | 0.431 |
-| Longest burst in regulation (periods) | at most 1 | 1 | 1 | 1 |
-| Charge through switches that should be off (%) | at most 5 | - | 0.000002 and 0.038 | - |
+| Row | Limit | Source | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|---|---|
+@@TABLE@@
 
-The plot below is drawn by doc/plots/plot_pump.py from the pump bench's run at tt in that run. VBB is pumped down in 0.42 us, and in regulation every decision to pump passes exactly one GCLK pulse. Each burst starts with a rise of VBB of about 1.4 mV within 12 ns (1.35 to 1.45 mV at the three corners), before the first transfer pulls it down, and that rise sets the least negative point.
+The drawn pump is also judged alone by `signoff run signoff/pump.toml`, which CI runs first: zero DRC errors in KLayout and Magic, an LVS match of 278 devices and the four ports, and the output current of the extracted netlist at ss_m40_1v62 (@@PUMPIOUT@@). The layout is shown below, drawn by doc/plots/plot_layout.py from build/layout/alsib_pump.gds.
+
+![Layout of alsib_pump](doc/plots/alsib_pump_layout.png)
+
+The plot below is drawn by doc/plots/plot_pump.py from the pump bench's run at tt, made on the schematic before the pump was drawn, and is not redrawn yet. VBB is pumped down in 0.42 us, and in regulation every decision to pump passes exactly one GCLK pulse. Each burst starts with a rise of VBB of about 1.4 mV within 12 ns, before the first transfer pulls it down, and that rise sets the least negative point.
 
 ![Pump bench at tt](doc/plots/pump_tt.png)
 
-The p-well figure is read at the bench's 0.1 ns time step, which misses part of the peak at the first edge of a pump-down. Rerun at a 10 ps step on the pump alone (`make pwell-fine`, schematic), the peak is 0.474 V at ss_m40_1v62, 0.451 V at tt and 0.455 V at ff_85_1v98, so the margin at the slow corner is 26 mV.
+The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up rows show the whole macro starting from supplies ramped from 0 V, and the level from 2.5 to 4 us after the ramp starts. The divider's resistor bodies sit on an n-well tied to VREF, so that a ramp of VREF reaches tap 16 in the ratio of the string.
 
-The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner. The start-up row shows the whole macro starting from supplies ramped from 0 V. After such a ramp the level settles slowly. At tt its highest point is 33 mV above -1.000 V between 4 and 6 us after the ramp starts, outside the level band, and 14 mV above between 10 and 12 us (`make startup-settling`, the divider note, Section 5). That case is open in the pending list.
+The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the two planted faults that wait for the model and the logic bench, and the overshoot of the 1.8 V pump drivers beyond the rails (lv_max_v up to @@LV@@ V at a 1.98 V supply), which no row holds yet.
 
-The rows of the real-number model, of the trim logic's bench around the model and of its OpenROAD flow are not built yet and stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The pending list also names the parts not built yet (the pump's layout, its analog configuration and the planted faults).
-
-The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. The whole of .ci/run took 500 s of wall time on 8 cores in a clean clone with an empty HOME, 497 s of it in `signoff run`, against the plan's aim of 30 minutes. The last clean-clone run, after the deck measures moved into includes, took 470 s.
+The time of each bench in CI's run is listed below. Each ngspice run is single-threaded, so its wall time is its CPU time. @@CITIME@@
 
 | Bench | Runs | Each (s) | In all (CPU-min) |
 |---|---|---|---|
-| pump | 3 corners | 212 to 222 | 10.9 |
-| startup | 3 corners | 207 | 10.3 |
-| trim | tt | 298 | 5.0 |
-| iout | ss_m40_1v62 at -40 and 85 C | 27 to 31 | 1.0 |
-| offset | 30 samples at tt and 3 corners without mismatch | 55 to 78 | 34.7 |
-| divider | 3 corners | 1 | 0.0 |
+@@CPU@@
 
 ## 2. Set-up
 
-The tools are the ones on this machine's image: xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 and the sky130A PDK under `$PDK_ROOT`. `signoff` is a required tool. It judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The tools are the ones on this machine's image: xschem, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, Python 3 and the sky130A PDK under `$PDK_ROOT`. `signoff` is a required tool. It judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-The two commands below netlist the schematics and run the whole check that CI runs.
+The two commands below netlist the schematics, draw the pump and run the whole check that CI runs.
 
 ```
-make netlist rtl
+make netlist rtl layout
 make test
 ```
 
@@ -76,41 +58,30 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | Target | Action |
 |---|---|
 | `make pump CORNER=ss_m40_1v62` | Whole macro into 100 pF and 20 uA, 4 us of pump-down and regulation |
-| `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim. SEED selects the mismatch draw of rows that have samples. The trim row itself runs without mismatch, so SEED does not move it until the trimmed-level row over mismatch is built (pending). |
-| `make startup`, `make iout`, `make offset`, `make divider` | The other benches at one corner |
+| `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim. SEED selects another draw of the rows that have samples. |
+| `make startup`, `make iout`, `make pwell`, `make pump_alone`, `make offset`, `make divider` | The other benches at one corner |
+| `make layout` | Draws alsib_pump into build/layout/alsib_pump.gds |
+| `make extract CORNER=tt` | Draws the pump, runs its DRC, LVS and extracted output current through `signoff run signoff/pump.toml`, and then the pump bench on the extracted core at CORNER |
 | `make offset-codes CORNER=tt` | Offset at codes 0, 16 and 31 without mismatch, a recorded run outside CI |
-| `make crossings`, `make enable-timing`, `make startup-settling`, `make pwell-fine` | The other recorded runs outside CI (Section 5 and Section 1) |
+| `make crossings`, `make enable-timing`, `make dnw-junction`, `make trim-mismatch` | The other recorded runs outside CI (Section 5) |
 | `make sar-unit` | Self-checking Icarus test of the trim search |
 | `make unit` | Tests of the project's measurement code and of the trim search |
-| `make test` | Netlists, tests and `signoff run signoff/alsib.toml` |
-| `make extract`, `make model`, `make datasheet` | Not built yet; each stops with a message |
+| `make test` | Netlists, layout, tests, `signoff run signoff/pump.toml` and `signoff run signoff/alsib.toml` |
+| `make model`, `make datasheet` | Not built yet; each stops with a message |
 
 ## 4. Layout of the project
 
 | Path | Contents |
 |---|---|
-| xschem/ | Leaf schematics, generated symbols and the scripts that type out the regular ones |
+| xschem/ | Leaf schematics (the pump's edited by hand), generated symbols and the scripts that type out the regular ones |
+| layout/ | alsib_pump.tcl, the Magic script that draws the pump |
 | spice/ | Macro top alsib.spice and the committed trim code |
-| benches/ | ngspice decks, their measure includes and the pump bench's measurement script |
+| benches/ | ngspice decks, their measure includes, the pump bench's measurement script, the off-state command bench and the crossings configuration |
 | rtl/ | alsib_trim_sar.sv |
-| signoff/ | alsib.toml, the locked limits alsib.limits.toml and the pending list |
-| tests/ | Unit tests of the measurement code (known-answer decks in tests/cases), of the make arguments and of the generated schematics, and the trim search's Icarus test |
-| doc/ | design_review.rst and one note a block under notes/ |
+| signoff/ | alsib.toml (whole macro), pump.toml (drawn pump), their locked limits and the pending list |
+| tests/ | Unit tests of the measurement code (known-answer decks in tests/cases), of the make arguments and of the generated schematics, the trim search's Icarus test, and the planted faults in tests/faults |
+| doc/ | design_review.rst, one note a block under notes/, and the plots with their scripts |
 
 ## 5. Recorded runs outside CI
 
-Each block's shortest bench was run once at the corners where the specification's ranges cross, with `make crossings` (configuration benches/crossings.toml, schematic). Every figure met its row there, and the results are listed below. The passive corner is named after the transistor corner (rc_high is res and cap high).
-
-| Figure | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low | Limit |
-|---|---|---|---|---|---|
-| iout_ua (uA) | 173.1 | 126.2 | 127.6 | 171.1 | at least 80 |
-| offstate_pct (%) | 0.0000001 | 0.315 | 0.0000016 | 0.070 | at most 5 |
-| vdev_max_v, pump alone (V) | 4.88 | 4.16 | 4.21 | 4.82 | at most 5.5 |
-| pwell_fwd_v, pump alone (V) | 0.451 | 0.396 | 0.452 | 0.441 | at most 0.5 |
-| current_ua, divider (uA) | 1.86 | 1.28 | 1.39 | 1.71 | at most 2 |
-| step_ratio, divider | 0.5428 | 0.5492 | 0.5488 | 0.5431 | 0.5396 to 0.5505 |
-| level_mv, code 16, no mismatch (mV) | -998.6 | -999.3 | -997.1 | -998.8 | -1025 to -975 |
-
-The offset at codes 0, 16 and 31 (`make offset-codes CORNER=tt`) is recorded in the comparator note, Section 5.
-
-The pump bench was also run with EN rising at 10 ns, the closing edge of the clock gate's latch (`make enable-timing`, schematic). EN was taken at the rising edge of 20 ns at every corner, the first GCLK pulse rose at 30.4 ns (tt), 30.7 ns (ss_m40_1v62) and 30.4 ns (ff_85_1v98), and no GCLK pulse in the run was shorter than 10.0 ns. Level, ripple and burst length equal those of the normal run, and pump-down took 0.411, 0.594 and 0.312 us from EN.
+@@RECORDED@@

@@ -5,12 +5,12 @@
 The pump is the cross-coupled hybrid pumping circuit with an auxiliary pump of "High Speed Back-Bias Voltage (VBB) Generator with Improved Pumping Current" (Section 3, Figure 5, Table 4), driven by six phases made from GCLK. Two main capacitors C1 and C2 move the charge. The transfer NMOS MN1 and MN2 connect N1 and N2 to VBB, and the discharge PMOS MP1 and MP2 connect them to VSS. Each of these four switches has a gate node of its own, pumped by a capacitor of its own, so that every switch can be turned on and off in the right order.
 
 - N3 and N4 drive the gates of MP1 and MP2. Their high level is held at VBB by the cross-coupled PMOS MP3 and MP4 (the auxiliary pump), so they swing between VBB and about VBB - 0.93 VDD. MP1 then sees about -2.5 V on its gate at the slow corner and discharges N1 to within 10 mV of VSS. A gate at -VDD would barely do so, because the threshold of the g5v0d10v5 PMOS is 1.51 V at ss and -40 C with its n-well 1.62 V above its source.
-- N5 and N6 drive the gates of MN2 and MN1. Their low level is held at VBB by the cross-coupled NMOS MN3 and MN4 in a p-well on VBB, so they swing between VBB and about VBB + 0.93 VDD. A transfer NMOS then has no gate drive while it should be off, and about 0.93 VDD while it transfers.
+- N5 and N6 drive the gates of MN2 and MN1. Their low level is held at VBB by the cross-coupled NMOS MN3 and MN4 in a p-well on VBB. The bottom plates of C5 and C6 are not driven by the 1.8 V drivers but by a cross-coupled doubler: CB5 and CB6 pump T5 and T6 to about 2 VDD, and the last stages MH5, ML5, MH6 and ML6 (g5v0d10v5) swing P5 and P6 from 0 V to about 1.7 VDD. N5 and N6 therefore rise above VDD, as the reference's pumped gate nodes do, while their low level stays at VBB and holds MN1 and MN2 off.
 - Each transfer NMOS sits in a p-well of its own in deep n-well on VDD. Switch A (gate on VBB) and switch B (gate on the main node) form the cross-coupled pair that gives the well the lower of the main node and VBB. Switch C (gate on the transfer gate node) ties the well to the main node while the transfer NMOS is on, which removes the body effect during the transfer and keeps the well defined while the pump rests. A 70 fF MIM capacitor from each well to its main node makes the well follow the fast fall of the main node before switch A turns on.
 
-The reference gives the boost of N5 and N6 to the four PMOS MP5 to MP8. They are replaced here by the NMOS pair MN3 and MN4. The low level of N5 and N6 must follow VBB within about 0.3 V, and a PMOS can hold a node near VBB only with its gate about 1.5 V below VBB, while the same gate must sit within about 1.3 V of the high level of N5 in the other phase. That is a swing of two supplies, which no node driven by one supply has, so a PMOS anchor either leaks in one phase or does not conduct in the other. The core therefore holds 4 PMOS (MP1 to MP4), 10 NMOS (MN1 to MN4 and six well switches) and 8 MIM capacitors.
+The reference holds the gate nodes of the transfer NMOS with the four PMOS MP5 to MP8. The low level of N5 and N6 is held here by the NMOS pair MN3 and MN4 instead. That level must follow VBB within about 0.3 V, and a PMOS can hold a node near VBB only with its gate about 1.5 V below VBB, while the same gate must sit within about 1.3 V of the high level of N5 in the other phase. That is a swing of two supplies, which no node driven by one supply has, so a PMOS anchor either leaks in one phase or does not conduct in the other. The boost of the high level above VDD comes from the doubler on P5 and P6. The core therefore holds 4 PMOS (MP1 to MP4), 10 NMOS (MN1 to MN4 and six well switches) and 8 MIM capacitors, and the doubler 2 PMOS, 4 NMOS and 2 MIM capacitors.
 
-The deep n-well junction of each p-well is an estimated capacitor to VDD (45 fF for the 160 um2 of each transfer well, 9 fF for the VBB well of MN3 and MN4). The kit's diode_pw2dn model was tried first and is not used, because it does not conserve charge in an ngspice transient (Section 6).
+The schematic carries no estimated junction or wire capacitors. The deep n-well under each p-well and the wiring are taken from the extracted layout (Section 8), on which every row that holds the pump is judged. Magic extracts a p-well over deep n-well as a linear capacitor of 120 aF/um2, area only. The kit's diode_pw2dn, rerun in periodic reverse bias by `make dnw-junction`, passes no net charge (Section 6), so the linear capacitor leaves out only the junction's bias dependence.
 
 ## 2. Ports
 
@@ -50,7 +50,7 @@ The sizes of the core are listed below, and the same reasons are written beside 
 
 | Device | Type | Size | Between, gate | Reason |
 |---|---|---|---|---|
-| C1, C2 | cap_mim_m3_1 | 33.2 x 33.2 um, 2.23 pF | N1-P1, N2-P2 | 4.33 pC a period at ff, 97.5 to 101.4 uA at ss |
+| C1, C2 | cap_mim_m3_1 | 34 x 34 um, 2.33 pF | N1-P1, N2-P2 | 4.5 pC a period at ff, the top of the planned 2.23 to 2.33 pF for margin at ss |
 | C3, C4 | cap_mim_m3_1 | 11 x 11 um, 0.25 pF | N3-P3, N4-P4 | 0.89 of VDD on N3 against the gate of MP1 |
 | C5, C6 | cap_mim_m3_1 | 15 x 15 um, 0.46 pF | N5-P5, N6-P6 | N6 above VDD against the gate of MN1 and its wiring |
 | CPW1, CPW2 | cap_mim_m3_1 | 5.75 x 5.75 um, 70 fF | PW1-N1, PW2-N2 | Well follows the first fall of N1, against its lift on the first rise |
@@ -62,11 +62,11 @@ The sizes of the core are listed below, and the same reasons are written beside 
 | MW1B, MW2B | nfet_g5v0d10v5 | 96/0.5, nf 8 | PW1-VBB gate N1, PW2-VBB gate N2 | Well back on VBB within the rise of the main node, 13 uA at ss with A |
 | MW1C, MW2C | nfet_g5v0d10v5 | 1/0.5 | PW1-N1 gate N6, PW2-N2 gate N5 | Well tied while the transfer NMOS is on |
 
-The main drivers end in an inverter of 12.6/0.15 NMOS and 12.6/0.15 PMOS (nf 2). It carries the pumped charge, with a bump of 0.13 V on P1 as a transfer starts and a droop of 0.17 V as a discharge starts at ss, and makes P1 and P2 fall in 0.13 ns and rise in 0.34 ns. The rise is kept slower than the fall on purpose, so that switch B can hold the well while the main node rises. The auxiliary drivers end in 5/10 um inverters, and all 82 logic and driver devices are 1.8 V devices between VDD and VSS. Estimated wire loads are 40 fF on P1 and P2 (bottom plate and route) and 20 fF on N1 and N2.
+The last stage of each main driver is an inv_16 and a nand2_4 with both inputs tied, in parallel. It carries the pumped charge with 24 um of PMOS and, counting the series pairs of the nand2_4 at half their width, 11.7 um of NMOS. The nand2_4 adds pull-up where an inverter would add both, because a faster fall of P1 raises the forward bias of PW1 at the first fall of N1 (Section 6). On the extracted core at ss_m40_1v62 and -40 C, P1 and P2 fall in 0.19 to 0.20 ns and rise in 0.41 to 0.44 ns, under the 0.5 ns budget. The rise is kept slower than the fall on purpose, so that switch B can hold the well while the main node rises. The drivers of P3, P4, Q5 and Q6 end in inv_8 cells, and every logic and driver device is a 1.8 V device between VDD and VSS.
 
 ## 5. Results
 
-Every figure below is from the schematic unless marked. Outside Section 5.2 the figures were taken with the earlier well switches (30 and 48 um, CPW1 and CPW2 at 5 um), and Section 8.4 gives the output current with the present ones. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. Its figures come from `signoff sim signoff/alsib.toml iout --corner ss_m40_1v62 --out build/signoff/pump` and, for the other corners, from the same command with `--corner tt --at temp=27` and with `--corner ff_85_1v98 --at temp=85`. They are listed below.
+Every figure below is from the schematic unless marked. Outside Section 5.2 the figures were taken with earlier sizes (well switches of 30 and 48 um, CPW1 and CPW2 at 5 um, C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4), and Section 8.4 gives the output current with the present ones. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. Its figures come from `signoff sim signoff/alsib.toml iout --corner ss_m40_1v62 --out build/signoff/pump` and, for the other corners, from the same command with `--corner tt --at temp=27` and with `--corner ff_85_1v98 --at temp=85`. They are listed below.
 
 | Figure | ss, -40 C | ss, 85 C | tt, 27 C | ff, 85 C | Limit or budget |
 |---|---|---|---|---|---|
@@ -99,20 +99,20 @@ The forward bias of a transfer p-well peaks within the first edges of a pump-dow
 
 | Corner | tt | ss_m40_1v62 | ff_85_1v98 | ss_m40_1v98_rc_high |
 |---|---|---|---|---|
-| pwell_fwd_v, extracted core (V) | 0.435 | 0.458 | 0.411 | 0.465 |
-| pwell_fwd_v, schematic (V) | 0.496 | 0.491 | 0.493 | not run |
-| Run time, extracted core (s) | 42.9 | 47.7 | 37.4 | 40.1 |
+| pwell_fwd_v, extracted core (V) | 0.429 | 0.453 | 0.418 | 0.472 |
+| pwell_fwd_v, schematic, earlier sizes (V) | 0.496 | 0.491 | 0.493 | not run |
+| Run time, extracted core (s) | 58.4 | 63.2 | 53.0 | 52.0 |
 | Run time, schematic (s) | 32.0 | 35.1 | 32.1 | |
 
-Of the corners above, the smallest margin is 35 mV, at the open-loop crossing on the extracted core. There the two peaks are nearly equal: PW1 0.463 V above N1 at the first fall of N1 (7.07 ns) and PW2 0.466 V above VBB at the first rise of N2 (7.39 ns). At ss_m40_1v62 the fall of N1 sets the peak (0.457 V at 8.5 ns), and the rise of N2 reads 0.421 V. These peaks were read on scratch copies of the two runs that save the four differences, which are not kept in the project. The schematic lacks the deep n-well junction and the wiring of the drawing (Section 6), so the row is judged on the extracted core.
+Of the corners above, the smallest margin is 28 mV, at the open-loop crossing on the extracted core. There PW2 peaks 0.472 V above VBB at the first rise of N2 (7.39 ns), and PW1 0.458 V above N1 at the first fall of N1 (7.12 ns). These peaks were read on scratch copies of the runs, cut to 40 ns, that save the four differences, which are not kept in the project. The schematic lacks the deep n-well junction and the wiring of the drawing (Section 6), so the row is judged on the extracted core. The extracted run times were taken while the machine was shared with other runs.
 
 The other four crossings were run on the extracted core by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98,ff_85_1v62,ss_m40_1v62_rc_high,ff_85_1v98_rc_low`, and their figures are listed below.
 
 | Corner | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low |
 |---|---|---|---|---|
-| pwell_fwd_v, extracted core (V) | 0.481 | 0.384 | 0.441 | 0.426 |
+| pwell_fwd_v, extracted core (V) | 0.475 | 0.390 | 0.445 | 0.418 |
 
-At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.482 V against 0.444 V for the rise of N2), so the margin there is 19 mV. On a scratch drawing with CPW1 and CPW2 at 6 um, that corner read 0.475 V and ss_m40_1v98_rc_high 0.472 V.
+At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.476 V against 0.449 V for the rise of N2 on the scratch copy), so the margin there is 25 mV. With the earlier sizes of the drawing (C1 and C2 at 33.2 um, inv_4 in the last driver stage) that corner read 0.481 V, and a scratch drawing with CPW1 and CPW2 at 6 um read 0.475 V there and 0.472 V at ss_m40_1v98_rc_high.
 
 ### 5.3 Pump-down and open loop
 
@@ -125,18 +125,18 @@ The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V 
 | vdev_max_v over 1.5 us (V) | 4.40 | 4.87 | 5.28 |
 | VBB at 1 us (V) | -1.208 | -1.404 | -1.467 |
 
-With the loop open (a decision stuck at "pump"), VBB is pumped deepest at slow and cold transistors, 1.98 V and high capacitance. The pump-down bench then runs for 4 us at that crossing (ss_m40_1v98_rc_high of the crossings configuration) by `make crossings`, which runs `signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u`. VBB has settled by 2 us (-1.6554 V at 2 us and -1.6555 V at 3 and 4 us, schematic). The extracted column comes from the same bench and corner on a copy of that configuration that gives alsib_pump its layout. The figures are listed below.
+With the loop open (a decision stuck at "pump"), VBB is pumped deepest at slow and cold transistors, 1.98 V and high capacitance. The pump-down bench then runs for 4 us at that crossing (ss_m40_1v98_rc_high of the crossings configuration) by `make crossings`, which runs `signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u`. VBB has settled by 2 us (-1.6554 V at 2 us and -1.6555 V at 3 and 4 us, schematic). The extracted column comes from the same command on the drawing of Section 8, with the sizes of Section 4, and the schematic column is from the earlier sizes. The figures are listed below.
 
 | Figure | Schematic | Extracted core | Limit |
 |---|---|---|---|
-| vdev_max_v (V) | 5.464 | 5.296 | at most 5.5 |
-| VBB at 4 us (V) | -1.6555 | -1.6445 | |
-| pwell_fwd_v at 0.05 ns (V) | 0.639 | 0.489 | at most 0.5 at 10 ps |
-| lv_max_v (V) | 2.086 | 2.033 | 1.98 |
-| n56_fwd_v (V) | 0.394 | 0.204 | |
-| CPU time (s) | 156 | 177 | |
+| vdev_max_v (V) | 5.464 | 5.322 | at most 5.5 |
+| VBB at 4 us (V) | -1.6555 | -1.6101 | |
+| pwell_fwd_v at 0.05 ns (V) | 0.639 | 0.449 | at most 0.5 at 10 ps |
+| lv_max_v (V) | 2.086 | 2.039 | 1.98 |
+| n56_fwd_v (V) | 0.394 | 0.099 | |
+| CPU time (s) | 156 | not recorded | |
 
-The highest stress is N3 at -3.484 V against the n-well of MP1 on VDD, at the end of the run on the schematic. The 11 um C3 and C4 hold it 36 mV under the limit on the schematic and 204 mV under it on the extracted core.
+The highest stress is N3 at -3.484 V against the n-well of MP1 on VDD, at the end of the run on the schematic. The 11 um C3 and C4 hold it 36 mV under the limit on the schematic. On the extracted core the highest stress is 178 mV under the limit, where the node that sets it was not read.
 
 ### 5.4 Off-state charge
 
@@ -174,7 +174,7 @@ The resting figures below come from a scratch deck that is not kept in the proje
 
 - The cross-coupled well switches leave the well floating while the main node is within a threshold of VBB. At the first fall of N1 after a start from 0 V the well lagged N1 by 0.8 V, and with VBB at -1.000 V by 0.5 V at ss. The A and B switches were widened to 30 and 48 um and the 50 fF capacitor to N1 was added, which brought the peak to 0.48 V. More capacitance pushes the well above VBB when N1 rises at ff, so 50 fF is a balance between the fall at ss and the rise at ff.
 - While the pump rested, the well of the conducting transfer NMOS floated, because its main node sat on VBB and both cross-coupled switches were off. In early runs it settled anywhere from -1.87 V to -0.68 V depending on the integration settings. Switch C ties the well to the main node whenever the transfer gate is high.
-- The kit's diode_pw2dn model, driven periodically in reverse bias, passed a net charge of 2.9 pC in 10 cycles at a 0.05 ns step and 0.04 pC at 0.02 ns, where a junction passes none. With it in place, the output current moved between 90 and 128 uA as the time step changed. With the junction as a capacitor the output current agrees within 0.1% between steps of 0.05 and 0.0125 ns.
+- In the first cut the kit's diode_pw2dn, driven periodically in reverse bias in a scratch deck that was not kept, seemed to pass a net charge of 2.9 pC in 10 cycles at a 0.05 ns step and 0.04 pC at 0.02 ns, and with it in the pump the output current moved between 90 and 128 uA as the time step changed. The junction was then held as an estimated capacitor. `make dnw-junction` (benches/dnw_junction.sp) repeats the case on a 160 um2 well kicked by one supply through 20 fF for 10 periods, with the trapezoidal method at 0.05 and 0.02 ns, at reltol 1e-4 and with Gear integration. At ss_m40_1v98 and ff_85_1v62 every run returned under 0.001 fC of net charge, which is the reverse leakage of the junction. The model conserves charge, so the first figure was an integration error of the first deck, whose stimulus was not kept. The estimated capacitor has left the schematic, and the drawn well over deep n-well is extracted as a linear capacitor.
 - Started from its DC operating point, the pump's floating nodes came up at arbitrary levels (a p-well at +0.72 V with VBB at 0 V) and a run stopped on a time step too small. The benches start the pump nodes at 0 V, as at power-up.
 - With the estimated capacitors CDW1 to CDW3 (deep n-well junctions) and CL1 to CL4 (wire loads) taken out of the schematic, the p-well forward bias of the pwell bench rose from 0.472 to 0.589 V at tt. Its peak moved to PW2 above VBB at the first rise of N2 (6.2 ns) and PW1 above VBB at the first rise of N1 (16.2 ns), because CPW1 and CPW2 now lift the well with no capacitance to VDD to divide the step. The 0.472 V is from a scratch copy of the bench's run with the seven capacitors put back. The extracted core carries the junction and wire capacitance of the drawing and reads 0.476 to 0.496 V, so the row is judged there and the schematic no longer stands for it.
 - In the first drawing the channel tracks of anti-phase nets ran long and side by side, with about 123 fF on T5, 125 fF on Q5, 92 fF on P5 and 74 fF on N5. The doubler collapsed, T5 swung 0.44 to 1.78 V in place of 1.42 to 3.08 V, and the extracted core gave 19.9 uA at ss_m40_1v62 and -40 C and 35.5 uA at 85 C. With the doubler placed under CB5 and CB6 and its drivers beside it, T5 carried 46 fF and the core gave 93.6 and 94.3 uA.
@@ -183,21 +183,22 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - With that floorplan N5 and N6 peaked 0.12 V under VDD on the extracted core at ss_m40_1v62, against 0.32 V above it on the schematic, so the transfer_gate_drive row of the macro would fail once judged on the layout. About 23 fF of wiring on N5 passes only 0.87 of the swing of P5 to N5, against 0.94 on the schematic. C5 and C6 were enlarged from 12 to 15 um, which with the larger doubler gives 0.116 V above VDD at 85 C. The larger C5 slows the fall of P5, which cost 8 uA at 85 C with 60 fF added on P5, so ML5 and ML6 were widened from 2 to 4 um.
 - A metal 4 bridge of N1 landed 0.265 um from the riser of CPW1's bottom plate, also N1, and failed m4.2. A bridge now keeps 1 um from metal 4 of its own net too, unless it lands on it.
 - On the first extracted core the p-well forward bias read 0.476 to 0.496 V and 0.514 V at the open-loop crossing, with PW1 above N1 at the first fall of N1 and PW2 above VBB at the first rise of N2. Within these first edges the well switches act mostly as capacitors. The gate of switch A couples the well to VBB, which helps at the rise, and the gate of switch B couples it to the main node, as CPW1 does, which helps at the fall. A 5 x 5 um MIM capacitor from each well to VBB, which lowered the peak on the schematic, raised it on the extracted core to 0.537 V at tt and 0.578 V at the crossing (60 and 72 um switches), because together with the drawn deep n-well junction it held the well up while N1 fell. It is not used. Switch A was widened from 30 to 90 um, switch B from 48 to 96 um and CPW1 and CPW2 from 5 to 5.75 um, which gives 0.465 V at the crossing. Narrower switches left the crossing at 0.475 to 0.485 V (60 and 72 um, 75 and 72 um, 75 and 96 um, and 90 and 72 um with CPW at 6 um), CPW at 5.5 um gave 0.469 V, and 105 and 120 um gave only 0.468 V. The wider switches cost 13 uA of output current at ss_m40_1v62, against 6.5 uA for 60 and 72 um.
+- To bring the rise of P1 and P2 under 0.5 ns, the inv_4 of the last stage was first replaced by an inv_8. The rise fell from 0.51 to 0.44 ns at ss_m40_1v62 and -40 C, but the fall of P1 sped up from 0.16 to 0.15 ns at the start of a pump-down, and the pwell bench read 0.495 V at ss_m40_1v98, where the earlier drivers with the same 34 um C1 and C2 read 0.481 V. A nand2_4 with both inputs tied adds the same pull-up with little pull-down, so it took the place of the inv_8.
+- The wider logic group moved the metal 4 bridge of P3 from its driver to the riser of C3, just beside the PW1 well, and 2.6 fF from P3 to PW1 lifted the well before the first fall of N1 (0.485 V at ss_m40_1v98). For a net with one pin in each channel the two places tie, and the choice fell to rounding. The script now counts the distance in half grid steps, so that a tie goes to the pin in the lower channel, which put the bridge of P3 back at its driver and gave 0.475 V. No other bridge moved.
 
 ## 7. Open items
 
-- The boost of N5 and N6 by the NMOS pair MN3 and MN4, in place of MP5 to MP8 of the reference, changes the core of the plan and has not had a design review of its own.
-- Layout is not drawn, so the well areas, the deep n-well capacitance and the wire loads are estimates.
-- The p-well forward bias meets its limit at every corner, but with 19 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
-- The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers are unchanged.
+- The p-well forward bias meets its limit at every corner, but with 25 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
+- The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers have not been changed for it.
+- With C1 and C2 at the top of the planned range, one period moves 4.50 pC at ff_85_1v98 run at -40 C on the extracted core, on the plan's 4.5 pC budget for one burst (4.38 pC at 85 C). The pump bench of the whole macro on the extracted core (`signoff sim signoff/alsib.toml pump --corner ff_85_1v98`) read a ripple of 51.3 mV against the 60 mV limit, and the other corners of that bench were not run with these sizes.
 
 ## 8. Layout
 
-The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 278 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 24,833 um2.
+The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 294 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 273.44 x 93.13 um, 25,465 um2.
 
 ### 8.1 Floorplan
 
-The devices and standard cells stand in one row. A channel of metal 3 tracks runs below the row and another above it, and the MIM capacitors stand in a row above the upper channel. Sources, drains, bodies and cell pins reach the lower channel on metal 2, gates reach the upper one on metal 2, and the MIM plates come down to it on metal 4. A net with pins in both channels crosses the row on a metal 4 bridge. The groups of the row are listed below from left to right.
+The devices and standard cells stand in one row. A channel of metal 3 tracks runs below the row and another above it, and the MIM capacitors stand in a row above the upper channel. Sources, drains, bodies and cell pins reach the lower channel on metal 2, gates reach the upper one on metal 2, and the MIM plates come down to it on metal 4. A net with pins in both channels crosses the row on a metal 4 bridge, placed at the pin that lengthens its tracks least, and at the pin in the lower channel when two places tie. The groups of the row are listed below from left to right.
 
 | Group | Contents |
 |---|---|
@@ -218,12 +219,12 @@ C1 and C2 are one generated cell placed at mirrored positions, and so are C3 and
 
 ### 8.3 Extraction
 
-Magic extracts the flattened layout with capacitance only (parasitics "c") and finds 1604 fF of wiring capacitance. It gives the p-well over deep n-well as an area capacitor of 120 aF/um2. With the wiring that makes 66.0 fF from PW1 and 64.5 fF from PW2 to VDD and 17.7 fF from VBB to VDD, so the schematic no longer holds estimated well or wire capacitors. The wiring capacitance of the pumped nodes is listed below, from the netlist of `signoff run signoff/pump.toml`. Capacitance to the other plate of a node's own capacitor adds to that capacitor and costs no swing.
+Magic extracts the flattened layout with capacitance only (parasitics "c") and finds 1625 fF of wiring capacitance. It gives the p-well over deep n-well as an area capacitor of 120 aF/um2. With the wiring that makes 66.0 fF from PW1 and 64.5 fF from PW2 to VDD and 17.7 fF from VBB to VDD, so the schematic no longer holds estimated well or wire capacitors. The wiring capacitance of the pumped nodes is listed below, from the netlist of `signoff run signoff/pump.toml`. Capacitance to the other plate of a node's own capacitor adds to that capacitor and costs no swing.
 
 | Node | Total (fF) | To the other plate (fF) | To VSS (fF) | Largest other part (fF) |
 |---|---|---|---|---|
-| N1 | 172.6 | 97.5 | 15.2 | 40.7 to PW1 |
-| N2 | 169.4 | 97.9 | 13.7 | 40.9 to PW2 |
+| N1 | 177.3 | 102.2 | 15.2 | 40.7 to PW1 |
+| N2 | 174.1 | 102.6 | 13.8 | 40.9 to PW2 |
 | N3 | 34.6 | 12.1 | 9.7 | 3.7 to N6 |
 | N4 | 35.4 | 11.7 | 10.9 | 3.4 to N5 |
 | N5 | 45.3 | 21.1 | 9.3 | 5.0 to VBB |
@@ -235,20 +236,24 @@ Magic extracts the flattened layout with capacitance only (parasitics "c") and f
 
 ### 8.4 Output current
 
-The output current of the iout bench on the extracted core and on the schematic is listed below, with the well switches of Section 4. The extracted figures come from `signoff sim signoff/pump.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, whose ss figures equal those of `signoff run signoff/pump.toml`, and the schematic figures from the same command with `--schematic` at tt and ss_m40_1v62. The row with the earlier switches (30 and 48 um, CPW1 and CPW2 at 5 um) is from the sign-off run of that drawing.
+The output current of the iout bench on the extracted core and on the schematic is listed below, with the sizes of Section 4. The extracted figures come from `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, and its ss figures equal those of `signoff run signoff/pump.toml`. The schematic figures come from the same command with `--schematic` at ss_m40_1v62. The row with the earlier sizes (C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4) is from the sign-off run of that drawing.
 
 | Figure | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C | ff, -40 C | ff, 85 C |
 |---|---|---|---|---|---|---|
-| iout_ua, schematic (uA) | 93.20 | 90.25 | 147.52 | 144.07 | not run | not run |
-| iout_ua, extracted core (uA) | 87.57 | 84.16 | 146.25 | 141.33 | 213.04 | 207.54 |
-| iout_ua, extracted core, earlier switches (uA) | 100.17 | 97.27 | 159.67 | 155.30 | not run | not run |
-| n56_over_vdd_v, extracted core (V) | 0.135 | 0.122 | 0.327 | 0.317 | 0.507 | 0.491 |
-| n56_over_vdd_v, schematic (V) | 0.410 | 0.391 | 0.562 | 0.569 | not run | not run |
-| vdev_max_v, extracted core (V) | 4.01 | 3.99 | 4.36 | 4.35 | 4.71 | 4.70 |
-| lv_max_v, extracted core (V) | 1.684 | 1.671 | 1.856 | 1.859 | 2.037 | 2.044 |
-| edge_ns, extracted core (ns) | 0.51 | 0.43 | 0.34 | 0.32 | 0.29 | 0.29 |
+| iout_ua, extracted core (uA) | 93.35 | 89.56 | 155.01 | 149.66 | 225.12 | 219.09 |
+| iout_ua, schematic (uA) | 99.05 | 95.86 | not run | not run | not run | not run |
+| iout_ua, extracted core, earlier sizes (uA) | 87.57 | 84.16 | 146.25 | 141.33 | 213.04 | 207.54 |
+| Charge of one pump period, extracted core (pC) | 1.87 | 1.79 | 3.10 | 2.99 | 4.50 | 4.38 |
+| n56_over_vdd_v, extracted core (V) | 0.135 | 0.121 | 0.325 | 0.318 | 0.499 | 0.498 |
+| n56_over_vdd_v, schematic (V) | 0.410 | 0.391 | not run | not run | not run | not run |
+| vdev_max_v, extracted core (V) | 4.01 | 4.00 | 4.37 | 4.35 | 4.72 | 4.70 |
+| lv_max_v, extracted core (V) | 1.681 | 1.671 | 1.855 | 1.859 | 2.041 | 2.043 |
+| edge_ns, extracted core (ns) | 0.44 | 0.38 | 0.30 | 0.28 | 0.25 | 0.25 |
+| edge_ns, extracted core, earlier sizes (ns) | 0.51 | 0.43 | 0.34 | 0.32 | 0.29 | 0.29 |
 
-The wider well switches and CPW1 and CPW2 cost 12.6 uA at ss_m40_1v62 and -40 C and 13.1 uA at 85 C, which leaves 4.2 uA above the 80 uA limit. On a scratch copy of the extracted netlist at ss_m40_1v62 and 85 C, switch B narrowed back to 48 um gave back 6.5 uA and switch A narrowed back to 30 um 1.4 uA, so the gate of switch B on the main node carries half of the loss, and the rest comes with CPW1, CPW2, the larger wells and their wiring. The extracted core keeps 93% of the schematic's output current at ss_m40_1v62 and 85 C. The slowest edge of P1 and P2 at ss_m40_1v62 and -40 C is 0.51 ns, just over the 0.5 ns budget of Section 5. lv_max_v exceeds 1.98 V at ff (Section 7). On the drawing with the earlier switches, scratch copies of the extracted netlist traced the loss against the schematic: with every wiring capacitor removed the core gave the schematic's 103.8 uA, and the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The macro's other benches were not run on this drawing for this section.
+C1 and C2 at 34 um and the stronger pull-up give 5.8 uA at ss_m40_1v62 and -40 C and 5.4 uA at 85 C, which leaves 9.6 uA above the 80 uA limit. The slowest edge is the rise of P2 at ss_m40_1v62 and -40 C, 0.44 ns against the 0.5 ns budget. The extracted core keeps 93% of the schematic's output current at ss_m40_1v62 and 85 C. Its charge of one period at ff_85_1v98 is 4.38 pC, against the plan's budget of at most 4.5 pC for one burst at the fast corner, and the same corner run at -40 C gives 4.50 pC. lv_max_v exceeds 1.98 V at ff (Section 7).
+
+The earlier well switches (30 and 48 um, CPW1 and CPW2 at 5 um) gave 100.17 uA at ss_m40_1v62 and -40 C with the earlier sizes, so the present switches cost 12.6 uA there. On a scratch copy of the extracted netlist at ss_m40_1v62 and 85 C, switch B narrowed back to 48 um gave back 6.5 uA and switch A narrowed back to 30 um 1.4 uA, so the gate of switch B on the main node carries half of the loss, and the rest comes with CPW1, CPW2, the larger wells and their wiring. On the drawing with the earlier switches, scratch copies of the extracted netlist traced the loss against the schematic: with every wiring capacitor removed the core gave the schematic's 103.8 uA, and the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The macro's other benches were not run on this drawing for this section.
 
 ### 8.5 Faults
 
@@ -257,4 +262,4 @@ Two planted faults check that the sign-off of the drawn pump catches a slip. Bot
 | Patch | Slip | Caught by |
 |---|---|---|
 | layout_mim_plates_swapped | Plates of C5 swapped in the layout script | lvs |
-| pump_main_caps_small | C1 and C2 at 23.2 um in the schematic and the script | spec:iout, 27.2 uA at ss_m40_1v62 and 85 C |
+| pump_main_caps_small | C1 and C2 at 24 um in the schematic and the script | spec:iout, 31.5 uA at ss_m40_1v62 and 85 C |
