@@ -129,12 +129,12 @@ The first cut on the schematic was read against the specification and the plan, 
    * - RV-2
      - With the loop open, the pump alone at ss, -40 C, 1.98 V and cap high pumps VBB to -1.654 V and puts 5.537 V across MP1.
      - serious
-     - C3 and C4 were cut to 11 x 11 um, which lowers the swing of N3 and N4.
+     - C3 and C4 were cut to 11 x 11 um, which lowers the swing of N3 and N4. The highest device voltage there is 5.322 V on the extracted core.
      - row device_voltage_open of the crossings configuration (pump alone, never gated, 4 us at ss_m40_1v98_rc_high, extracted core), recorded by ``make crossings`` in the README
    * - RV-3
      - The p-well row is read at the bench's time step, 24 to 67 mV under the peak at a 10 ps step.
      - moderate
-     - The p-well row is read from its own bench, the first 300 ns of a pump-down of the pump alone at a 10 ps step. The well switches were widened to meet it on the extracted core.
+     - The p-well row is read from its own bench, the first 300 ns of a pump-down of the pump alone at a 10 ps step. Switches A and B were widened to 90 and 96 um and CPW1 and CPW2 enlarged to 5.75 um, which costs about 13 uA of output current at ss_m40_1v62. C1 and C2 were raised to 2.33 pF, the top of the planned range, to win it back. The extracted core reads 0.418 to 0.453 V at the three corners and at most 0.475 V at the crossings.
      - own row pwell_bias (pwell.pwell_fwd_v) at every corner, on the extracted core; the same bench at the four crossings by ``make crossings``
    * - RV-4
      - The deep n-well junctions are fixed 45 fF capacitors, because the kit's diode_pw2dn seemed to pass net charge, a figure that fell 70 times with the time step.

@@ -57,4 +57,4 @@ Note that the taps settle with the time constant of the 13.5 pF on the 362 kOhm 
 
 Speed-up capacitors sized as a lumped divider. The first cut set the two capacitors (4.3 pF together) with the string's body capacitance lumped at T[16]. In a direct ngspice run of the divider alone at tt, a 45 mV step on VBB moved T[16] by 0.567 of it after 1.5 ns, which sagged to 0.514 at 200 ns and then crept back over microseconds. The body capacitance is distributed along the string, so it takes its charge from T[16] over about 100 ns rather than at once. The capacitors were made three times larger, so that this charge moves T[16] less, and the VBB side was given the extra charge in the ratio 19:15. The step now stays within 1% of 6/11 from 10 ns on.
 
-Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. With the resistor bodies on VSS, the body capacitance of the string returned to the substrate, so a ramp of VREF reached T[16] as 15/34 of it (0.441) instead of the 5/11 (0.4545) of the resistive division. The error then decayed with the 4.9 us time constant above. In `make startup-settling` at tt on the schematic, the highest VBB was -0.967 V from 4 to 6 us and -0.986 V from 10 to 12 us after the ramp started, outside the band of -1.000 V +/- 25 mV. The bodies were moved onto an n-well tied to VREF. A step of VREF and VBB together then charges no body capacitance, and a step of VREF alone reaches T[16] as 5/11 of it, the complement of the 6/11 that the speed-up capacitors set for VBB. In a direct run of the divider at tt, a VREF step reached T[16] as 0.4458 of it at 300 ns. The own row startup_level now holds the highest VBB from 2.5 to 4 us after the ramp starts within the band at every corner, and the recorded settling run was dropped.
+Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. With the resistor bodies on VSS, the body capacitance of the string returned to the substrate, so a ramp of VREF reached T[16] as 15/34 of it (0.441) instead of the 5/11 (0.4545) of the resistive division. The error then decayed with the 4.9 us time constant above. In the former target `make startup-settling` at tt on the schematic, the highest VBB was -0.967 V from 4 to 6 us and -0.986 V from 10 to 12 us after the ramp started, outside the band of -1.000 V +/- 25 mV. The bodies were moved onto an n-well tied to VREF. A step of VREF and VBB together then charges no body capacitance, and a step of VREF alone reaches T[16] as 5/11 of it, the complement of the 6/11 that the speed-up capacitors set for VBB. In a scratch run of the divider alone at tt, whose deck is not kept, a VREF step reached T[16] as 0.4458 of it at 300 ns. The own row startup_level now holds the highest VBB from 2.5 to 4 us after the ramp starts within the band at every corner. In the sign-off run of `make test` it reads -0.9824 V at tt, -0.9844 V at ss_m40_1v62 and -0.9898 V at ff_85_1v98, with the pump as its extracted core. The settling target was dropped.
