@@ -66,32 +66,29 @@ The last stage of each main driver is an inv_16 and a nand2_4 with both inputs t
 
 ## 5. Results
 
-Every figure below is from the schematic unless marked. Outside Section 5.2 the figures were taken with earlier sizes (well switches of 30 and 48 um, CPW1 and CPW2 at 5 um, C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4), and Section 8.4 gives the output current with the present ones. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. Its figures come from `signoff sim signoff/alsib.toml iout --corner ss_m40_1v62 --out build/signoff/pump` and, for the other corners, from the same command with `--corner tt --at temp=27` and with `--corner ff_85_1v98 --at temp=85`. They are listed below.
+The figures of Sections 5, 5.1 and 5.4 are from the extracted core, taken from the sign-off run that `make test` makes (`signoff run signoff/alsib.toml`, the check that CI runs), in the folders of build/signoff/alsib/spec. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. It runs at ss_m40_1v62 at -40 and 85 C for the output-current row, and at tt (27 C) and ff_85_1v98 (85 C) for the gate-drive row. Its figures are listed below.
 
 | Figure | ss, -40 C | ss, 85 C | tt, 27 C | ff, 85 C | Limit or budget |
 |---|---|---|---|---|---|
-| iout_ua (uA) | 101.35 | 97.54 | 154.42 | 216.72 | at least 80, budget 100 to 104 less off-state |
-| Charge of one pump period (pC) | 2.03 | 1.95 | 3.09 | 4.33 | budget 4.5 at ff |
-| eta, from 2 C f (eta VDD - 1) | 0.935 | 0.923 | 0.941 | 0.944 | budget about 0.93 |
-| offstate_pct (%) | 0.000002 | 0.038 | 0.0015 | 0.056 | at most 5 |
-| offq_mp1_pc, offq_mp2_pc (pC in 0.5 us) | 0.0000005 | 0.0092 | 0.0006 | 0.030 | |
-| offq_mn1_pc, offq_mn2_pc (pC in 0.5 us) | 0.000000003 | 0.000018 | 0.0000016 | 0.000094 | |
-| vdev_max_v (V) | 4.18 | 4.15 | 4.53 | 4.87 | at most 5.5 |
-| pwell_fwd_v (V), bench step 0.05 ns | 0.446 | 0.449 | 0.422 | 0.431 | at most 0.5 |
-| Slowest edge of P1 and P2 (ns) | 0.34 | 0.33 | 0.27 | 0.25 | under 0.5 at ss |
+| iout_ua (uA) | 93.37 | 89.56 | 152.23 | 219.09 | at least 80 |
+| Charge of one pump period, qperiod_pc (pC) | 1.87 | 1.79 | 3.04 | 4.38 | budget 4.5 at ff |
+| vdev_max_v (V) | 4.01 | 4.00 | 4.36 | 4.70 | at most 5.5 |
+| pwell_fwd_v (V), bench step 0.05 ns | 0.439 | 0.411 | 0.391 | 0.414 | row read from the pwell bench (Section 5.2) |
+| lv_max_v (V) | 1.687 | 1.671 | 1.856 | 2.043 | 1.98 (open, Section 7) |
+| n56_fwd_v (V) | 0.091 | 0.079 | 0.095 | 0.123 | |
+| Slowest edge of P1 and P2, edge_ns (ns) | 0.44 | 0.38 | 0.29 | 0.25 | under 0.5 at ss |
 
-The capacitance in eta is that of the corner (1.97 pF at cap low, 2.22 pF nominal, 2.49 pF at cap high). The off-state charge counts only the charge that flows the losing way through a switch while its phase has it off: into VBB for MN1 and MN2, and from VSS into a main node below VSS for MP1 and MP2. MP1 does conduct while N3 is still at VBB just after N1 has risen, but that charge goes the intended way and is not counted. A 1 us run of the bench takes 22 s of CPU at a step of 0.05 ns and 13 s at 0.1 ns, which gives the same output current.
+The off-state charge counts only the charge that flows the losing way through a switch while its phase has it off: into VBB for MN1 and MN2, and from VSS into a main node below VSS for MP1 and MP2. MP1 does conduct while N3 is still at VBB just after N1 has risen, but that charge goes the intended way and is not counted.
 
 ### 5.1 Transfer gate drive
 
-The doubler drives the high level of N5 and N6 above VDD. The iout bench prints n56_over_vdd_v, the lower of the highest levels of N5 and N6 over the last 25 periods, less VDD, so that a row can hold it above 0 V. The figures below are from the schematic, made by `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98`, which runs each corner at -40 and 85 C.
+The doubler drives the high level of N5 and N6 above VDD. The iout bench prints n56_over_vdd_v, the lower of the highest levels of N5 and N6 over the last 25 periods, less VDD, so that a row can hold it above 0 V at every corner. The figures below are from the same sign-off run on the extracted core.
 
-| Corner | tt | ss_m40_1v62 | ff_85_1v98 |
-|---|---|---|---|
-| n56_over_vdd_v at -40 C (V) | 0.370 | 0.202 | 0.544 |
-| n56_over_vdd_v at 85 C (V) | 0.370 | 0.186 | 0.538 |
-| iout_ua at -40 C (uA) | 158.6 | 103.8 | 223.4 |
-| iout_ua at 85 C (uA) | 155.6 | 101.2 | 220.1 |
+| Corner | tt, 27 C | ss_m40_1v62, -40 C | ss_m40_1v62, 85 C | ff_85_1v98, 85 C |
+|---|---|---|---|---|
+| n56_over_vdd_v (V) | 0.319 | 0.134 | 0.123 | 0.498 |
+
+Before the doubler, N5 and N6 peaked at VBB + 0.93 VDD, 1.05 V below VDD at ss_m40_1v62. The output current of the schematic was 101.35 and 97.54 uA at ss_m40_1v62 before the doubler and 103.77 and 101.24 uA with it, both with the estimated capacitors of the first cut. The doubler's gain went into the sizes that Section 4 lists.
 
 ### 5.2 Transfer p-well forward bias
 
@@ -116,14 +113,14 @@ At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.4
 
 ### 5.3 Pump-down and open loop
 
-The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. Its only row is the open-loop crossing below. The figures below are from the schematic, made by `make pump_alone CORNER=...`, which runs `signoff sim signoff/alsib.toml pump_alone`.
+The pump-down check (benches/pump_alone.sp) runs the pump alone from VBB at 0 V into 100 pF and 20 uA with GCLK never gated. Its only row is the open-loop crossing below. The figures below are from the extracted core, made by `signoff sim signoff/alsib.toml pump_alone --corner tt,ss_m40_1v62,ff_85_1v98 -j 3 --out build/signoff/pump_alone`.
 
 | Figure | ss, -40 C | tt, 27 C | ff, 85 C |
 |---|---|---|---|
-| pumpdown_us, GCLK start to VBB at -0.900 V | 0.533 | 0.373 | 0.282 |
-| vdev_reg_v, until VBB first reaches -1.000 V (V) | 4.08 | 4.41 | 4.80 |
-| vdev_max_v over 1.5 us (V) | 4.40 | 4.87 | 5.28 |
-| VBB at 1 us (V) | -1.208 | -1.404 | -1.467 |
+| pumpdown_us, GCLK start to VBB at -0.900 V | 0.587 | 0.375 | 0.282 |
+| vdev_reg_v, until VBB first reaches -1.000 V (V) | 3.93 | 4.31 | 4.66 |
+| vdev_max_v over 1.5 us (V) | 4.20 | 4.75 | 5.14 |
+| VBB at 1 us (V) | -1.152 | -1.367 | -1.442 |
 
 With the loop open (a decision stuck at "pump"), VBB is pumped deepest at slow and cold transistors, 1.98 V and high capacitance. The pump-down bench then runs for 4 us at that crossing (ss_m40_1v98_rc_high of the crossings configuration) by `make crossings`, which runs `signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u`. VBB has settled by 2 us (-1.6554 V at 2 us and -1.6555 V at 3 and 4 us, schematic). The extracted column comes from the same command on the drawing of Section 8, with the sizes of Section 4, and the schematic column is from the earlier sizes. The figures are listed below.
 
@@ -140,17 +137,17 @@ The highest stress is N3 at -3.484 V against the n-well of MP1 on VDD, at the en
 
 ### 5.4 Off-state charge
 
-The off-state bench (benches/iout_offstate.py) is a command bench, so that it also runs on the extracted core, whose devices are renumbered. It reads the netlist of the run, finds the devices of MN1, MN2, MP1 and MP2 in alsib_pump by their nets (every finger, also inside subcells and on the pieces of an RC-extracted net), and sums their currents in a copy of the iout stimulus (benches/iout_offstate.sp). It stops with an error when a switch is not found, ngspice fails or a figure is missing. The figures below come from that bench at ss_m40_1v62, where the row applies.
+The off-state bench (benches/iout_offstate.py) is a command bench, so that it also runs on the extracted core, whose devices are renumbered. It reads the netlist of the run, finds the devices of MN1, MN2, MP1 and MP2 in alsib_pump by their nets (every finger, also inside subcells and on the pieces of an RC-extracted net), and sums their currents in a copy of the iout stimulus (benches/iout_offstate.sp). It stops with an error when a switch is not found, ngspice fails or a figure is missing. The figures below come from that bench at ss_m40_1v62, where the row applies. The extracted columns are from the sign-off run of Section 5, and the schematic columns from a run with the earlier sizes of the first drawing.
 
 | Figure | Schematic, -40 C | Schematic, 85 C | Extracted, -40 C | Extracted, 85 C | Limit |
 |---|---|---|---|---|---|
-| offstate_pct (%) | 0.0000022 | 0.0348 | 0.0000001 | 0.0457 | at most 5 |
+| offstate_pct (%) | 0.0000022 | 0.0348 | 0.0000049 | 0.0626 | at most 5 |
 
 On the extracted core each of the four switches is found as two fingers.
 
 ### 5.5 Discharge at the end of a phase
 
-At ss_m40_1v62 and -40 C, in the period that starts at 905 ns, N1 is 7 mV above VSS at the rise of GCLK and 35 mV when the current of MP1 falls under 1 uA, 0.53 ns later. The rise comes from the edge of N3, which couples through the gate of MP1 as it turns off. MP1 conducts for 8.5 ns of each period. Even the 35 mV would cost 2 x 1.97 pF x 35 mV x 50 MHz, about 6.9 uA, and the output current is 103.8 uA against a limit of 80 uA, so the discharge phase and the gate of MP1 are kept. These figures were read on a scratch copy of the iout deck with N3, P3 and the current of MP1 saved, which is not kept in the project.
+At ss_m40_1v62 and -40 C, in the period that starts at 905 ns, N1 is 7 mV above VSS at the rise of GCLK and 35 mV when the current of MP1 falls under 1 uA, 0.53 ns later. The rise comes from the edge of N3, which couples through the gate of MP1 as it turns off. MP1 conducts for 8.5 ns of each period. Even the 35 mV would cost 2 x 1.97 pF x 35 mV x 50 MHz, about 6.9 uA, and the output current is 103.8 uA against a limit of 80 uA, so the discharge phase and the gate of MP1 are kept. These figures were read on a scratch copy of the iout deck with N3, P3 and the current of MP1 saved, which is not kept in the project. They are from the schematic with the earlier sizes of this drawing. On the extracted core the output current is 93.37 uA (Section 5), so a loss of 6.9 uA would still leave it above 80 uA, and the discharge was not read again there.
 
 ### 5.6 Start-up probes
 
@@ -175,6 +172,7 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - The cross-coupled well switches leave the well floating while the main node is within a threshold of VBB. At the first fall of N1 after a start from 0 V the well lagged N1 by 0.8 V, and with VBB at -1.000 V by 0.5 V at ss. The A and B switches were widened to 30 and 48 um and the 50 fF capacitor to N1 was added, which brought the peak to 0.48 V. More capacitance pushes the well above VBB when N1 rises at ff, so 50 fF is a balance between the fall at ss and the rise at ff.
 - While the pump rested, the well of the conducting transfer NMOS floated, because its main node sat on VBB and both cross-coupled switches were off. In early runs it settled anywhere from -1.87 V to -0.68 V depending on the integration settings. Switch C ties the well to the main node whenever the transfer gate is high.
 - In the first cut the kit's diode_pw2dn, driven periodically in reverse bias in a scratch deck that was not kept, seemed to pass a net charge of 2.9 pC in 10 cycles at a 0.05 ns step and 0.04 pC at 0.02 ns, and with it in the pump the output current moved between 90 and 128 uA as the time step changed. The junction was then held as an estimated capacitor. `make dnw-junction` (benches/dnw_junction.sp) repeats the case on a 160 um2 well kicked by one supply through 20 fF for 10 periods, with the trapezoidal method at 0.05 and 0.02 ns, at reltol 1e-4 and with Gear integration. At ss_m40_1v98 and ff_85_1v62 every run returned under 0.001 fC of net charge, which is the reverse leakage of the junction. The model conserves charge, so the first figure was an integration error of the first deck, whose stimulus was not kept. The estimated capacitor has left the schematic, and the drawn well over deep n-well is extracted as a linear capacitor.
+- The pump-down deck read VBB at the stop time of the run (at={t_stop}), which ngspice does not measure, so vbb_end came out empty. It is read 1 ns before the stop time.
 - Started from its DC operating point, the pump's floating nodes came up at arbitrary levels (a p-well at +0.72 V with VBB at 0 V) and a run stopped on a time step too small. The benches start the pump nodes at 0 V, as at power-up.
 - With the estimated capacitors CDW1 to CDW3 (deep n-well junctions) and CL1 to CL4 (wire loads) taken out of the schematic, the p-well forward bias of the pwell bench rose from 0.472 to 0.589 V at tt. Its peak moved to PW2 above VBB at the first rise of N2 (6.2 ns) and PW1 above VBB at the first rise of N1 (16.2 ns), because CPW1 and CPW2 now lift the well with no capacitance to VDD to divide the step. The 0.472 V is from a scratch copy of the bench's run with the seven capacitors put back. The extracted core carries the junction and wire capacitance of the drawing and reads 0.476 to 0.496 V, so the row is judged there and the schematic no longer stands for it.
 - In the first drawing the channel tracks of anti-phase nets ran long and side by side, with about 123 fF on T5, 125 fF on Q5, 92 fF on P5 and 74 fF on N5. The doubler collapsed, T5 swung 0.44 to 1.78 V in place of 1.42 to 3.08 V, and the extracted core gave 19.9 uA at ss_m40_1v62 and -40 C and 35.5 uA at 85 C. With the doubler placed under CB5 and CB6 and its drivers beside it, T5 carried 46 fF and the core gave 93.6 and 94.3 uA.
