@@ -122,11 +122,19 @@ extract: check-corner netlist layout
 	signoff sim $(CONFIG) pump --corner $(CORNER) --out build/signoff/extract.$(CORNER)
 
 # ----------------------------------------------------------------------------
-# Not built yet
+# Real-number model
 # ----------------------------------------------------------------------------
 
 model:
 	@echo "error: the real-number model is not built yet"; exit 1
+
+# ----------------------------------------------------------------------------
+# Trim logic and its flow
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
 
 datasheet:
 	@echo "error: the datasheet is not built yet"; exit 1
