@@ -52,9 +52,11 @@ bnfwd nfwd 0 v='max(v(vbb)-v(n5), v(vbb)-v(n6))'
 
 .ends alsib_pump_probes
 
-.save v(vdev_probe) v(lv_probe) v(pwell_probe) v(nfwd_probe)
+.save v(vdev_probe) v(lv_probe) v(pwell_probe) v(nfwd_probe) v(vdd)
 
 .meas tran vdev_max_v max v(vdev_probe)
 .meas tran lv_max_v    max v(lv_probe)
+.meas tran lv_vdd_v    max v(vdd)
+.meas tran lv_rail_ratio param='lv_max_v/lv_vdd_v'
 .meas tran pwell_fwd_v max v(pwell_probe)
 .meas tran n56_fwd_v   max v(nfwd_probe)

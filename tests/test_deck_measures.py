@@ -169,6 +169,7 @@ class PumpProbes(unittest.TestCase):
         self.assertAlmostEqual(found["boost_v"], 3.8, delta=1e-3)
         self.assertAlmostEqual(found["vdev_max_v"], 4.4, delta=1e-3)
         self.assertAlmostEqual(found["lv_max_v"], 2.1, delta=1e-3)
+        self.assertAlmostEqual(found["lv_rail_ratio"], 2.1 / 1.8, delta=1e-4)
         self.assertAlmostEqual(found["pwell_fwd_v"], 0.45, delta=1e-3)
         self.assertAlmostEqual(found["n56_fwd_v"], 0.35, delta=1e-3)
 
@@ -180,12 +181,13 @@ class PumpProbes(unittest.TestCase):
         self.assertAlmostEqual(found["boost_v"], 4.4, delta=1e-3)
         self.assertAlmostEqual(found["vdev_max_v"], 4.4, delta=1e-3)
         self.assertAlmostEqual(found["lv_max_v"], 2.1, delta=1e-3)
+        self.assertAlmostEqual(found["lv_rail_ratio"], 2.1 / 1.8, delta=1e-4)
         self.assertAlmostEqual(found["pwell_fwd_v"], 0.45, delta=1e-3)
         self.assertAlmostEqual(found["n56_fwd_v"], 0.35, delta=1e-3)
 
     def test_missing_pin_gives_no_figures(self):
         found = figures("probes_pin_missing.sp")
-        for name in ("vdev_max_v", "lv_max_v", "pwell_fwd_v", "n56_fwd_v"):
+        for name in ("vdev_max_v", "lv_max_v", "lv_rail_ratio", "pwell_fwd_v", "n56_fwd_v"):
             self.assertNotIn(name, found)
 
 

@@ -187,8 +187,21 @@ The resting figures below come from a scratch deck that is not kept in the proje
 ## 7. Open items
 
 - The p-well forward bias meets its limit at every corner, but with 25 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
-- The drivers of P1 to P4, Q5 and Q6 are pushed up to 0.1 V beyond the rails when their capacitors kick back, so lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply (2.068 V in the iout bench at ff_85_1v98, 2.086 V in the open-loop crossing), above the 1.98 V limit of the 1.8 V devices. No row holds lv_max_v yet, and the drivers have not been changed for it.
+- The drivers of P1 to P4, Q5 and Q6 go beyond the rails while they hold their capacitors, so the highest voltage on a 1.8 V driver against either rail (lv_max_v) exceeds VDD. The own row driver_rail holds it to VDD (lv_rail_ratio at most 1) and is out of reach, as Section 7.1 shows. Its best figure is 1.032 at ff_85_1v98 (2.043 V at 1.98 V) on the extracted core.
 - With C1 and C2 at the top of the planned range, one period moves 4.50 pC at ff_85_1v98 run at -40 C on the extracted core, on the plan's 4.5 pC budget for one burst (4.38 pC at 85 C). The pump bench of the whole macro on the extracted core (`signoff sim signoff/alsib.toml pump --corner ff_85_1v98`) read a ripple of 51.3 mV against the 60 mV limit, and the other corners of that bench were not run with these sizes.
+
+### 7.1 Drivers beyond the rails
+
+Each driver of a pump capacitor carries the charge that its capacitor passes while the driver holds its level. The transfer and discharge of N1 and the kickback of N3, N5 and T5 flow through the driver's on device into its rail, so the driver's output leaves that rail by the current times the on-resistance. A driver of finite strength therefore always goes beyond the rail, and the limit of the 1.8 V devices, VDD against either rail, cannot be met by sizing. At ff_85_1v98 the supply is 1.98 V, so every millivolt beyond a rail is over the limit. Three attempts were simulated on scratch copies of the schematic netlist with the iout bench at ff_85_1v98 (VBB held at -1.000 V, window 0.3 to 1 us). They are listed below with the schematic as drawn.
+
+| Attempt | Last stage of P3, P4, Q5, Q6 | Last stage of P1, P2 | lv_max_v (V) | Worst node | pwell_fwd_v (V) |
+|---|---|---|---|---|---|
+| As drawn | inv_8 | inv_16 + nand2_4 | 2.104 | Q6 at -0.124 V | 0.497 |
+| 1 | inv_16 | inv_16 + nand2_4 | 2.036 | Q6 at -0.056 V | 0.493 |
+| 2 | 2 x inv_16 | inv_16 + nand2_4 | 2.007 | P2 at 2.007 V | 0.493 |
+| 3 | 4 x inv_16 | 4 x inv_16 + nand2_4 | 1.996 | P2 at 1.996 V | 0.514 |
+
+The excess falls roughly as the drive grows, as the on-resistance does, and is still 16 mV at eight times the drive of P3 to Q6. The third attempt also lifts the p-well forward bias over its 0.5 V limit, because the faster fall of P1 pulls N1 and PW1 harder (Section 5.2). The drawing is therefore kept. The runs were `signoff sim` of a scratch configuration with the iout deck and the edited netlists, which the project does not keep. Their figures are from the schematic only. On the extracted core the drawn pump reads 2.043 V at ff_85_1v98 (`signoff sim signoff/alsib.toml iout --corner ff_85_1v98`, Section 8.4).
 
 ## 8. Layout
 
