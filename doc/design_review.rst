@@ -150,7 +150,7 @@ The first cut on the schematic was read against the specification and the plan, 
      - The full replica behind SENSE_REF and the NMOS pair MN3 and MN4 were found sound. No probe watched N5 and N6 going below VBB at the first edge of a pump-down, the start-up bench had no stress or p-well probe, and P1 to P6 were not probed against the limit of the 1.8 V devices.
      - minor
      - Both changes are kept, and their open items are closed. The iout, pump-down, p-well and start-up benches carry probes on the stress of every g5v0d10v5 device, on P1 to P4, Q5 and Q6 against the rails (lv_max_v), and on N5 and N6 below VBB (n56_fwd_v).
-     - start-up bench figures vdev_max_v, lv_max_v, pwell_fwd_v and n56_fwd_v, with known-answer tests of the probes. lv_max_v reaches 2.03 to 2.09 V at a 1.98 V supply and stays open in the pending list.
+     - start-up bench figures vdev_max_v, lv_max_v, pwell_fwd_v and n56_fwd_v, with known-answer tests of the probes. The own row driver_rail (lv_rail_ratio of the iout bench, at most 1) reads 1.032 at ff_85_1v98 on the extracted core and stays in the pending list as out of reach, with three larger drivers recorded in the pump note.
    * - RV-7
      - At ss_m40_1v62, N1 is still +45 mV when MP1 turns off, about 9 uA of output current.
      - minor
