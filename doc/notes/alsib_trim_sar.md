@@ -76,6 +76,8 @@ A part that ends with out_of_range high cannot be trimmed to the specification's
 
 The testbench prints failures, codes_found (distinct final codes checked) and reset_unknowns, and ends in a fatal error on any miss. The run with Icarus 13 gave failures = 0, codes_found = 32 and reset_unknowns = 0. Mutants of the logic that read CMP one period early, drop the increment, skip the check of code 0, invert CMP, leave done out of reset or lose out_of_range at code 31 each fail it.
 
+The sar bench (Section 5.3) runs this testbench as well, with +summary_only so that a miss is counted rather than fatal.
+
 ### 5.2 Trim bench
 
 benches/trim.sp runs the tester's procedure on the whole macro at schematic level, with alsib_trim_sar inside ngspice through d_cosim (Icarus, build/rtl/alsib_trim_sar.vvp). CLK reaches the macro through an hd clkbuf_2 from a source with 100 ps edges. Each TRIM pin is driven through 1 kOhm by a bridge with 0.5 ns edges, and CMP drives an hd inv_1 as the search's own input would. The bridges switch at VDD/2 with 10 ps delay, and the search's outputs follow the clock by 300 ps. The sequence is listed below. Rising clock edges lie at 10 ns + k x 20 ns.
@@ -93,6 +95,42 @@ benches/trim.sp runs the tester's procedure on the whole macro at schematic leve
 | 3.5 to 5.0 us | level_v, the highest VBB |
 
 The bench prints code and level_v.
+
+### 5.3 Bench around the model
+
+benches/sar.py is the sar command bench. It compiles three testbenches with the RTL in Icarus (iverilog -g2012 -Wall), runs each in vvp and prints the counts below. It exits non-zero when a compile or a run fails or a count is missing, so a bench that stops early cannot pass.
+
+| Figure | Source | Row |
+|---|---|---|
+| failures | Sum over the three testbenches | logic_bench, at most 0 |
+| codes_found | Bench around the model alone | logic_codes, at least 32 |
+| reset_unknowns | Logic testbench and reset test | logic_reset, at most 0 |
+
+tests/sar/alsib_trim_sar_model_tb.sv places alsib_trim_sar around the real-number model rtl/alsib_model.sv with its default (typical) parameters. The model is held as the tester holds the macro, with EN low, the load off and VBB forced through 1 kOhm. The forced levels come from the model's own trip_v function, so the bench follows any change of the model's divider or offsets. Each level lies midway between the trips of two adjacent codes, and two more lie half a step above code 0 and half a step below code 31. The bench first checks that the trips fall with the code.
+
+The divider pulls VBB about 1.5 mV above the force, which is almost half of the 3.9 mV between a level and the nearest trip. The bench therefore sets the force to the level, waits 1.5 us (about 14 time constants of 1 kOhm into 104 pF), corrects the force by the remaining error of VBB and waits again. VBB then sat within 1 uV of the level in every search. Each of the 33 searches checks done, the final code and out_of_range against the rule of Section 4. codes_found counts the distinct codes (0 to 31) of searches that passed every check, and code 31 is counted once although it is met twice (with out_of_range low and high).
+
+### 5.4 Reset test
+
+tests/sar/alsib_trim_sar_reset_tb.sv checks that no output bit is x or z from the first reset on. It counts unknown bits of trim, done and out_of_range at every falling clock edge, and once more 1 ns after each reset is asserted. The cases are listed below.
+
+| Case | Inputs |
+|---|---|
+| Reset before the clock starts | rst_n, start and cmp unknown until reset falls, start and cmp unknown through it |
+| Clocked reset | start and cmp unknown |
+| Idle after the release | start low, cmp unknown for 48 periods (IDLE never reads cmp) |
+| Reset in the middle of a search | start and cmp unknown during the reset |
+| Start held high through the release | cmp high, so the search ends on code 0 with out_of_range high |
+
+The reset values of Section 3 are checked in each case as well. A copy of the logic whose reset leaves done out gave reset_unknowns = 54 and failures = 3.
+
+### 5.5 Routed netlist
+
+`make sar-gates` runs the reset test and the bench around the model on the routed netlist of `make flow` (6_final.v in build/flow), with the kit's functional cell models and 0.1 ns unit delays. It is a recorded run outside CI. On the netlist of the run by hand in build/flow, which gave the same figures as Section 8, the reset test gave reset_unknowns = 0 and failures = 0, and the bench around the model gave failures = 0 and codes_found = 32, so the gates raise no unknown from a cmp left unknown in IDLE either.
+
+### 5.6 Planted fault
+
+tests/faults/trim_sar_no_increment.patch drops the final increment, so a search in range ends one code low. The sign-off configuration applies it and expects the logic_bench row to fail. Applied to a copy of the tree, the sar bench gave failures = 147 and codes_found = 3.
 
 ## 6. Results
 
@@ -115,10 +153,46 @@ A copy of the same deck that also saved the tap, CMP and GCLK showed the search 
 
 Note that VBB sat at -0.9935 V during the search, so the force error was +6.5 mV against the +1.6 mV of the level budget. A 1.2 us copy that also saved the current of VREF found 1.5 uA through the divider, so the other 5.0 uA into the force came from the disabled pump, the only other path to VBB. The code found therefore trims to a level about 5 mV above the one budgeted. This current depends on the pump's history. With the force stepped from 0 V (Section 7), VBB sat at -0.9983 to -0.9991 V during the search and the pump passed almost none. In the same copy, the macro regulated from the release on, with 13 bursts and 29.8 mV of ripple between 3.5 and 5.0 us.
 
-## 7. Failures met
+## 7. Implementation
+
+The trim search is taken through the stock OpenROAD-flow-scripts flow of the kit (platform sky130hd) by flow/run.sh, which `make flow` runs into build/flow. The settings are in flow/config.mk and the constraints in flow/constraint.sdc. They are listed below.
+
+| Setting | Value |
+|---|---|
+| Clock | clk, 20 ns (50 MHz), uncertainty 0.20 ns setup and 0.05 ns hold |
+| Corners | slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) in one session |
+| Derate | 0.95 early and 1.05 late, on cell and net delays |
+| cmp input delay | 10.5 to 12.0 ns, because the macro registers CMP on the falling edge |
+| start and rst_n input delay | 0.5 to 4.0 ns |
+| Output delay | 0 to 4.0 ns, 10 fF load |
+| Die and core | 80 x 80 um, core 60 x 60 um, placement density 0.50 |
+| Timing repair | after the clock tree, with the SDC read again, margins 0.10 ns setup and 0.15 ns hold |
+| Threads | 2 |
+
+The port delays count from the mean clock arrival at the registers once the tree is built, so flow/post_cts.tcl reads the SDC again before it repairs timing. The stock repair inside the clock-tree step is switched off for the same reason. A conb_1 tie cell is padded by one site on each side before every legalisation, because a conb_1 beside some cells breaks npc.2.
+
+flow/flow_figures.py reads the figures from the flow's own files. The route violations are the last detailed-route count and the last antenna net count of 5_2_route.log, each raised to the router's own metric where that is larger. The slacks are the worst of the paths in 6_finish.rpt and of the finish metrics, which cover both corners.
+
+## 8. Results of the flow
+
+The figures below are from `signoff sim signoff/alsib.toml flow --out build/signoff/flow`, on the routed layout with parasitics extracted by the flow's OpenRCX step. A run of the same flow by hand took 75 s of wall time on two threads. Sign-off's own timing of the layout was not run.
+
+| Figure | Value | Limit |
+|---|---|---|
+| route_violations | 0 | at most 0 |
+| setup_slack_ns | 4.21 ns (slow, cmp to the state register) | at least 0 |
+| hold_slack_ns | 0.28 ns (fast, done register to itself) | at least 0 |
+| Cells | 188, of which 20 flip-flops and 46 tap cells | |
+| Cell area | 1450 um2 in a core of 3416 um2 | |
+
+The sar bench gave failures = 0, codes_found = 32 and reset_unknowns = 0 in `signoff sim signoff/alsib.toml sar --out build/signoff/sar`.
+
+## 9. Problems met
 
 Force stepped at time 0. The first bench stepped the force from 0 V at time 0 and started the search 0.76 us later, as the 1 kOhm into 100 pF settling suggests. On a copy of the signoff deck with every cell as a schematic, cut at 2.9 us, the search found code 14, against code 16 with the force on from the operating point. The divider's speed-up capacitors hold the taps about 5 mV off for some microseconds after a 1 V step on VBB, while the 0.7 us wait covers only VBB itself. A direct ngspice run of the divider schematic alone at tt, with VBB stepped from 0 to -1 V through 1 kOhm into 100 pF, left tap 16 off by 5.2 mV at 1 us, 2.3 mV at 5 us and 0.3 mV at 15 us. The bench now applies the force from the operating point, which stands for a tester that holds the force for at least 15 us before the search.
 
 Reset from time 0. With reset low from time 0, Icarus saw no falling edge, and TRIM stayed unknown (0.9 V from the output bridge) until the first clock edge at 10 ns. The bench now lowers reset at 1 ns.
 
 Unknown-output check. The first reset check flagged known outputs as unknown on every period, because `$isunknown` on a concatenation returns 1 in Icarus 13 even when every bit is known. The testbench now uses a reduction XOR compared with `1'bx`.
+
+Padding of the tie cell. The first flow passed the tie cell to set_placement_padding as a Liberty cell, and global placement stopped with DPL-0039 because -masters takes master names. flow/padding.tcl now names the master.
