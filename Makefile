@@ -132,12 +132,41 @@ model:
 # Trim logic and its flow
 # ----------------------------------------------------------------------------
 
+# stock OpenROAD flow of the trim search, by hand into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+GATE_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_NETLIST := build/flow/results/sky130hd/alsib_trim_sar/base/6_final.v
+GATE_BENCHES := alsib_trim_sar_reset_tb alsib_trim_sar_model_tb
+
+# reset test and bench around the model on the routed netlist of make flow
+.PHONY: sar-gates
+sar-gates:
+	@test -f $(FLOW_NETLIST) || { echo "error: $(FLOW_NETLIST) is missing, so run make flow first"; exit 1; }
+	@mkdir -p build/sar
+	@for bench in $(GATE_BENCHES); do \
+	  iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/sar/$$bench.gates.vvp \
+	    $(GATE_MODELS)/primitives.v $(GATE_MODELS)/sky130_fd_sc_hd.v $(FLOW_NETLIST) \
+	    $$(case $$bench in *model*) echo rtl/alsib_model.sv;; esac) tests/sar/$$bench.sv || exit 1; \
+	  vvp -n build/sar/$$bench.gates.vvp >build/sar/$$bench.gates.log || { cat build/sar/$$bench.gates.log; exit 1; }; \
+	  grep -E '^[a-z_]+ = ' build/sar/$$bench.gates.log; \
+	  grep -q '^failures = 0$$' build/sar/$$bench.gates.log || exit 1; \
+	  ! grep -q '^reset_unknowns = [1-9]' build/sar/$$bench.gates.log || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
 
+# The datasheet reads the last sign-off run and draws its curves with
+# matplotlib, which is installed for the system Python (python3-matplotlib).
+DATASHEET_PYTHON ?= /usr/bin/python3
+
 datasheet:
-	@echo "error: the datasheet is not built yet"; exit 1
+	$(DATASHEET_PYTHON) doc/datasheet/generate.py --alsib build/signoff/alsib --pump build/signoff/pump \
+	    --model build/model --output doc/datasheet.md --plots doc/plots
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

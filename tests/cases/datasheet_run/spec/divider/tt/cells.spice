@@ -1,0 +1,3 @@
+* The cells of bench divider
+.subckt alsib_divider VREF VBB
+.ends
