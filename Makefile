@@ -125,8 +125,22 @@ extract: check-corner netlist layout
 # Real-number model
 # ----------------------------------------------------------------------------
 
-model:
-	@echo "error: the real-number model is not built yet"; exit 1
+# block runs, the model and the whole macro at one corner
+model: check-corner netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model.$(CORNER)
+
+# Long runs of the model alone, with its typical parameters. They write into
+# build/model/ and are not part of CI.
+.PHONY: model-spectrum model-codes model-mismatch
+model-spectrum:
+	$(PYTHON) benches/model_runs.py spectrum --out build/model
+
+model-codes:
+	$(PYTHON) benches/model_runs.py codes --out build/model
+
+# untrimmed sigma from the 30-sample mismatch run at tt
+model-mismatch:
+	$(PYTHON) benches/model_runs.py mismatch --draws 10000 --sigma-mv 10.811 --seed 1 --out build/model
 
 # ----------------------------------------------------------------------------
 # Trim logic and its flow

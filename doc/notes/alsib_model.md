@@ -1,0 +1,126 @@
+# alsib_model: real-number model of the macro
+
+## 1. Design
+
+alsib_model (rtl/alsib_model.sv) is a SystemVerilog model of the whole macro for Icarus (`iverilog -g2012`). VBB is a real node that the pump pulls down by a fixed charge on each edge of the gated clock, and that the load, the divider and a tester's force move between the edges. The comparator decides once at each rising edge of CLK, and the regulation logic follows the timing of the architecture exactly. Its parameters come from block simulations of the extracted pump and of the sense path at each corner, which benches/model.py runs before it compares the model with the whole macro on the transistors.
+
+The ports are listed below. The real ports are declared `input real` and `output real`, which Icarus 13 accepts as written.
+
+| Port | Direction | Unit | Function |
+|---|---|---|---|
+| VDD | input real | V | Supply, sets the pump's charge |
+| VREF | input real | V | Top of the divider |
+| CLK | input | | 50 MHz clock |
+| EN | input | | 1 enables the pump, through its register |
+| TRIM[4:0] | input | | Tap code |
+| VBB | output real | V | Output node |
+| CMP | output | | Decision registered on the falling edge of CLK, 1 when VBB is above the trip level |
+| LOAD_A | input real | A | Load current that raises VBB |
+| FORCE_V | input real | V | Tester's force |
+| FORCE_OHM | input real | ohm | Series resistance of the force, 0 when no force is connected |
+
+## 2. Equations
+
+Each edge of GCLK takes the charge
+
+    Q = PUMP_C_EFF_F x (PUMP_ETA x VDD + VBB)
+
+from VBB, held at zero below the pump's open-circuit level. VBB then falls by Q / (C_OUT_F + C_MACRO_F) at once.
+
+Between the edges VBB obeys
+
+    (C_OUT_F + C_MACRO_F) dVBB/dt = LOAD_A + (VREF - VBB) / DIVIDER_R_OHM + (FORCE_V - VBB) / FORCE_OHM
+
+which is solved exactly every STEP_S and at every clock edge. A force that is connected from time 0 starts VBB at its settled level, as the tester's force holds VBB from the operating point.
+
+The selected tap sits at
+
+    a(code) = DIVIDER_RATIO16 + (code - 16) x DIVIDER_STEP_RATIO
+    tap = a x VREF + (1 - a) x VBB + e
+
+where e is the tap's slow settling error. Every change dV of VBB adds DIVIDER_LAG_RATIO x dV to e, and e decays with DIVIDER_TAU_S. The comparator's offset at the tap is interpolated linearly in the code between its values at codes 0, 16 and 31, so the trip level is
+
+    trip(code) = (offset(code) - e - a x VREF) / (1 - a)
+
+At each rising edge of CLK, DEC becomes 1 when VBB lies above the trip level, and EN is registered. At the falling edge, DEC is registered onto CMP and the clock gate's latch closes on DEC and the registered EN. GCLK is therefore high from 10 to 20 ns after a decision to pump, and one burst is exactly one pump period. The comparator sees VBB before the falling GCLK edge of the same instant moves charge, because on the transistors that transfer follows the driver delay.
+
+## 3. Parameters
+
+The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER --out FOLDER` with the folders /tmp/model/run2 (tt), /tmp/model/run3 (ss_m40_1v62) and /tmp/model/run4 (ff_85_1v98). In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
+
+| Parameter | Unit | tt | ss_m40_1v62 | ff_85_1v98 | Source |
+|---|---|---|---|---|---|
+| C_OUT_F | F | 100e-12 | 100e-12 | 100e-12 | Output capacitor of the pump bench |
+| C_MACRO_F | F | 7.07e-12 | 6.17e-12 | 7.92e-12 | Ramp of 10 mV in 20 ns on VBB with the pump idle, pump and divider attached |
+| PUMP_C_EFF_F | F | 2.461e-12 | 2.003e-12 | 2.787e-12 | Least-squares line through the charge per edge at -0.5, -0.8 and -1.1 V |
+| PUMP_ETA | | 0.898 | 0.902 | 0.901 | Same line, open-circuit level over VDD |
+| DIVIDER_R_OHM | ohm | 1.649e6 | 1.261e6 | 1.716e6 | Idle current into the held VBB, which the pump's own leakage lowers |
+| DIVIDER_RATIO16 | | 1/2.2 | 1/2.2 | 1/2.2 | Nominal ratio of the string |
+| DIVIDER_STEP_RATIO | | 1/512 | 1/512 | 1/512 | Nominal ratio of the string |
+| DIVIDER_LAG_RATIO | | -0.00876 | -0.01013 | -0.00741 | Divider and selector at the committed code, VBB pulled from 0 to -1.000 V in 450 ns |
+| DIVIDER_TAU_S | s | 5.14e-6 | 3.73e-6 | 6.87e-6 | Same run, tap error at 1.5 and 3.5 us |
+| COMP_OFFSET_CODE16_V | V | 0.55e-3 | 0.81e-3 | 0.34e-3 | Offset bench deck at code 16 |
+| COMP_OFFSET_CODE0_V | V | 1.59e-3 | 1.87e-3 | 1.39e-3 | Offset bench deck at code 0 |
+| COMP_OFFSET_CODE31_V | V | 1.50e-3 | 0.75e-3 | 1.30e-3 | Offset bench deck at code 31 |
+| STEP_S | s | 0.1e-9 | 0.1e-9 | 0.1e-9 | Update interval of VBB |
+
+The block figures that the parameters come from are given below.
+
+| Figure | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|
+| Charge per edge at -1.000 V (pC) | 1.517 | 0.924 | 2.187 |
+| Trip level at code 0 (V) | -0.87803 | -0.87754 | -0.87838 |
+| Trip level at code 16 (V) | -0.99899 | -0.99851 | -0.99937 |
+| Trip level at code 31 (V) | -1.1220 | -1.1234 | -1.1223 |
+| Mean step of trip level (mV) | 7.869 | 7.932 | 7.870 |
+
+At tt the pump current is 273.5, 203.4 and 125.9 uA at -0.5, -0.8 and -1.1 V. Each run writes the pump's current against VBB into iout_vs_vbb.csv, and the VBB waveforms of both models into model_vbb.csv and transistor_vbb.csv, in its folder.
+
+The charge is linear in VBB within the fit over -0.5 to -1.1 V, and the VDD term is assumed, since each corner runs at one supply.
+
+## 4. Model against the transistors
+
+The bench runs the whole-macro deck, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). The block runs take about 3 CPU-minutes at tt besides the whole-macro deck. It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs. benches/model.py runs the model with the pump bench's conditions (VBB from 0 V, 100 pF, 20 uA, the committed code 16, EN rising at 5 ns, 4 us) and the pump bench's deck on the whole macro at the same corner. Both are measured by the pump bench's own functions. The row model_level requires the two levels to agree within 8 mV at every corner.
+
+The results are listed below. Run 1 is the same bench at tt before the tap's slow settling was modelled (/tmp/model/run1).
+
+| Figure | tt model | tt transistors | ss_m40_1v62 model | ss_m40_1v62 transistors | ff_85_1v98 model | ff_85_1v98 transistors |
+|---|---|---|---|---|---|---|
+| Level (V) | -1.0036 | -1.0014 | -1.0006 | -0.99826 | -1.0015 | -0.99765 |
+| level_error_mv | 2.22 | | 2.33 | | 3.89 | |
+| Ripple (mV) | 26.1 | 30.6 | 20.5 | 22.2 | 41.4 | 51.3 |
+| Pump-down to -0.900 V (us) | 0.405 | 0.409 | 0.595 | 0.638 | 0.305 | 0.308 |
+| Longest burst (periods) | 1 | 1 | 1 | 1 | 1 | 1 |
+| Level, run 1 without settling (V) | -0.99326 | -1.0014 | | | | |
+
+The row model_level is met at every corner. The model's level lies 2 to 4 mV below the transistors', and its ripple is 2 to 10 mV lower. The model leaves out a short rise of VBB of about 2 mV at each rising GCLK edge on the transistors, and it moves its charge in steps. The gap in ripple is largest at the fast corner, so the model must not be used to judge the ripple row.
+
+## 5. Long runs
+
+The long runs use the model's tt defaults and write into build/model/. They are not part of CI.
+
+`make model-codes` runs the pump bench's conditions at every code (codes.csv). The regulated level runs from -0.8789 V at code 0 through -1.0035 V at code 16 to -1.1260 V at code 31. The step between neighbouring codes lies between 6.1 and 10.2 mV, since the highest point of VBB in the window depends on where the bursts fall against the clock.
+
+`make model-spectrum` records VBB in regulation for 100 us after 10 us of settling, at 1 ns, and gives a Hann-windowed spectrum at 10 kHz resolution (spectrum_0ua.csv, spectrum_20ua.csv, spectrum_40ua.csv). The largest spurs are listed below.
+
+| Load | First | Second | Third |
+|---|---|---|---|
+| 0 uA | 0.45 MHz, -41.8 dBV | 0.89 MHz, -47.3 dBV | 1.34 MHz, -50.6 dBV |
+| 20 uA | 7.05 MHz, -41.9 dBV | 14.09 MHz, -49.9 dBV | 21.14 MHz, -55.3 dBV |
+| 40 uA | 9.09 MHz, -40.2 dBV | 4.55 MHz, -40.6 dBV | 13.64 MHz, -47.1 dBV |
+
+At 0 uA only the divider current loads VBB, so the bursts come every 2.2 us. The model moves charge in steps, so its spectrum above about 50 MHz overstates the transistors.
+
+`make model-mismatch` draws 10000 offsets (seed 1) with a sigma of 10.811 mV of untrimmed level, the figure of the 30-sample row untrimmed_sigma at tt (offset bench), and trims each draw by the search's rule: the highest code whose trip lies at or above the forced level (-0.99867 V with the divider current through 1 kOhm), then one code more. The level of each draw is read from a grid of model runs at code 16 with the offset moved in 1 mV steps, because the level follows the trip level alone (mismatch.csv). The trimmed level has a mean of -1.0062 V and a sigma of 2.13 mV, from -1.0098 to -1.0019 V. No draw lies outside -1.000 V +/- 25 mV. Note that each draw starts with a pump-down from 0 V, as the pump bench does, so the tap's settling lowers the level by a few mV against a release from the tester's force.
+
+## 6. Fault
+
+tests/faults/divider_lower_units_long.patch enters the eight lower units of the divider 246.40 um long in place of 236.40 um in the generator and the schematic, a slip of one digit. It was checked on a copy of the tree with `make netlist` and `signoff sim signoff/alsib.toml offset --corner tt --samples 0 -j 1 --out /tmp/model/faultrun`. The untrimmed level moved from -998.99 mV to -1038.99 mV, so the row untrimmed_level (-1025 to -975 mV) fails. The model bench follows the moved trip level, so model_level does not catch this fault, and the model bench was not run on it.
+
+## 7. Problems met
+
+- The first model put the level 8.2 mV above the transistors at tt (run 1), which misses the row. On the transistors, the trip in regulation lay about 10 mV below the offset bench's trip, and drifted back over microseconds. The cause is the divider's slow settling after the pump-down, which the offset bench with its slow ramp from a settled start never sees. A settling term fitted from a divider and selector run now carries it, and the error fell to 2.2 mV.
+- A hand run of the settling deck outside signoff gave a tap error twice that of the bench, because ngspice ran without the HSPICE compatibility mode that the kit needs. Only the bench's figures are used.
+- Icarus takes the parameter file from the current folder before the folders given with -I, so a stray copy there silently replaced the bench's values. The bench and the long runs therefore compile in the folder that holds their own file.
+- `force` and `before` are SystemVerilog keywords, which Icarus rejected as names.
+- A first version of the fault entered the lower units 263.40 um long. That put the trip near -1.107 V, outside the offset bench's ramp of -1.075 to -0.925 V, so the row failed for want of a decision and not on a value. The slip was made one digit (246.40 um), which the bench measures at -1039 mV.
