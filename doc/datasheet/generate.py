@@ -17,7 +17,7 @@ CORNERS = ["tt", "ss_m40_1v62", "ff_85_1v98"]
 TYPICAL = "tt"
 
 # benches that hold no extracted netlist of their own
-BENCH_SOURCES = {"model": "model", "sar": "model", "flow": "logic flow"}
+BENCH_SOURCES = {"model": "model", "sar": "logic bench", "flow": "logic flow"}
 
 SPECTRUM_LOADS = [0, 20, 40]
 SPECTRUM_BINS  = 400
@@ -381,6 +381,7 @@ SOURCE_WORDS = {
     "extracted core": "a bench that holds the pump as extracted by Magic and any other block as its schematic",
     "schematic":      "the schematic netlists alone",
     "model":          "the real-number model",
+    "logic bench":      "the trim logic's register-transfer code in Icarus, around the real-number model",
     "logic flow":     "the trim logic's OpenROAD flow",
     "not run":        "a bench that has not run",
 }

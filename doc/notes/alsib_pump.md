@@ -201,7 +201,7 @@ Each driver of a pump capacitor carries the charge that its capacitor passes whi
 | 2 | 2 x inv_16 | inv_16 + nand2_4 | 2.007 | P2 at 2.007 V | 0.493 |
 | 3 | 4 x inv_16 | 4 x inv_16 + nand2_4 | 1.996 | P2 at 1.996 V | 0.514 |
 
-The excess falls roughly as the drive grows, as the on-resistance does, and is still 16 mV at eight times the drive of P3 to Q6. The third attempt also lifts the p-well forward bias over its 0.5 V limit, because the faster fall of P1 pulls N1 and PW1 harder (Section 5.2). The drawing is therefore kept. The runs were `signoff sim` of a scratch configuration with the iout deck and the edited netlists, which the project does not keep. Their figures are from the schematic only. On the extracted core the drawn pump reads 2.043 V at ff_85_1v98 (`signoff sim signoff/alsib.toml iout --corner ff_85_1v98`, Section 8.4).
+The excess falls roughly as the drive grows, as the on-resistance does, and is still 16 mV at eight times the drive of P3 to Q6. The third attempt also lifts the p-well forward bias over its 0.5 V limit, because the faster fall of P1 pulls N1 and PW1 harder (Section 5.2). The drawing is therefore kept, and each attempt is kept as a short record (Driver rail, attempts 1 to 3). The runs were `signoff sim` of a scratch configuration with the iout deck and the edited netlists, which the project does not keep. Their figures are from the schematic only. On the extracted core the drawn pump reads 2.043 V at ff_85_1v98 (`signoff sim signoff/alsib.toml iout --corner ff_85_1v98`, Section 8.4).
 
 ## 8. Layout
 
