@@ -176,11 +176,12 @@ sar-gates:
 
 # The datasheet reads the last sign-off run and draws its curves with
 # matplotlib, which is installed for the system Python (python3-matplotlib).
+# CI_LOG names a log of .ci/run, whose wall time the datasheet records.
 DATASHEET_PYTHON ?= /usr/bin/python3
 
 datasheet:
 	$(DATASHEET_PYTHON) doc/datasheet/generate.py --alsib build/signoff/alsib --pump build/signoff/pump \
-	    --model build/model --output doc/datasheet.md --plots doc/plots
+	    --model build/model --output doc/datasheet.md --plots doc/plots $(if $(CI_LOG),--ci-log $(CI_LOG))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -128,10 +128,10 @@ def current_vector(path, model):
 # Deck
 # ----------------------------------------------------------------------------
 
-def stock_cells(netlist_text):
+def stock_cells(netlist_text, cells=STOCK_CELLS):
     """Copies the stimulus' standard cells from the kit, unless the netlist holds them."""
     defined = subcircuits(netlist_text)
-    wanted = [cell for cell in STOCK_CELLS if cell not in defined]
+    wanted = [cell for cell in cells if cell not in defined]
     if not wanted:
         return ""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")

@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from iout_offstate import subcircuits  # noqa: E402
+from iout_offstate import NetlistError, subcircuits  # noqa: E402
+from iout_offstate import stock_cells as kit_cells  # noqa: E402
 from pump_measure import measure  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 
@@ -140,21 +141,10 @@ def parameter_list(values):
 # ----------------------------------------------------------------------------
 
 def stock_cells(netlist_text):
-    """Copies the stimulus' standard cells from the kit, unless the netlist holds them."""
-    defined = subcircuits(netlist_text)
-    wanted = [cell for cell in STOCK_CELLS if cell not in defined]
-    if not wanted:
-        return ""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    library = library / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    copied = []
-    for cell in wanted:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends.*?$", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{cell} not in {library}")
-        copied.append(match.group(0))
-    return "\n".join(copied) + "\n"
+    try:
+        return kit_cells(netlist_text, STOCK_CELLS)
+    except NetlistError as error:
+        raise BenchError(str(error)) from error
 
 
 def framed(title, body, header, netlist, cells):

@@ -25,7 +25,7 @@ The findings below were raised against the plan before any circuit was designed,
      - The search ends on the highest code whose trip lies at or above the forced level, so the level lands up to one step above it. With the force error and the latency rise of the same sign, the level reaches 27 to 30 mV from -1.000 V at the extreme corners.
      - serious
      - The search adds one code at the end, held at 31. The level budget carries each term with its sign.
-     - Icarus test of alsib_trim_sar over all 32 trip codes, both ends and the final increment (``make sar-unit``, in CI); trim row at tt; level row at every corner
+     - The sar bench around the real-number model, which forces VBB through 1 kOhm at all 32 trip codes and beyond both ends and checks the final increment (rows logic_bench and logic_codes, in CI), and the planted fault that drops the increment (147 misses); ``make sar-unit`` against an ideal comparator; trim row at tt; level row at every corner
    * - DR-2
      - Two anti-phase clocks switch the core in the wrong order. A gap with both phases low leaves a discharge PMOS on while its node is pushed down, and the output current falls to 43 to 87 uA at the slow corner.
      - serious
@@ -75,7 +75,7 @@ The findings below were raised against the plan before any circuit was designed,
      - CI time was given without counting runs, and the offset ramp took half of it.
      - moderate
      - Runs are counted; the offset ramp covers +/-75 mV in 1.5 us.
-     - CI wall time and bench CPU times in the README
+     - CI wall time and bench CPU times in the README and the datasheet
    * - DR-12
      - The divider's current is worst cold at res low, not hot.
      - minor
@@ -150,7 +150,7 @@ The first cut on the schematic was read against the specification and the plan, 
      - The full replica behind SENSE_REF and the NMOS pair MN3 and MN4 were found sound. No probe watched N5 and N6 going below VBB at the first edge of a pump-down, the start-up bench had no stress or p-well probe, and P1 to P6 were not probed against the limit of the 1.8 V devices.
      - minor
      - Both changes are kept, and their open items are closed. The iout, pump-down, p-well and start-up benches carry probes on the stress of every g5v0d10v5 device, on P1 to P4, Q5 and Q6 against the rails (lv_max_v), and on N5 and N6 below VBB (n56_fwd_v).
-     - start-up bench figures vdev_max_v, lv_max_v, pwell_fwd_v and n56_fwd_v, with known-answer tests of the probes. The own row driver_rail (lv_rail_ratio of the iout bench, at most 1) reads 1.032 at ff_85_1v98 on the extracted core and stays in the pending list as out of reach, with three larger drivers recorded in the pump note.
+     - start-up bench figures vdev_max_v, lv_max_v, pwell_fwd_v and n56_fwd_v, with known-answer tests of the probes. The own row driver_rail (lv_rail_ratio of the iout bench, at most 1) reads 1.031 to 1.041 on the extracted core (worst at ss_m40_1v62) and stays in the pending list as out of reach, with three larger drivers recorded in the pump note.
    * - RV-7
      - At ss_m40_1v62, N1 is still +45 mV when MP1 turns off, about 9 uA of output current.
      - minor

@@ -296,5 +296,23 @@ class Curves(unittest.TestCase):
         self.assertFalse((output / "datasheet.md").exists())
 
 
+
+class CiWallTime(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertEqual(generate.read_ci_wall(CASES / "datasheet_ci.log"), 1637)
+
+    def test_log_without_the_line_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_ci_wall(CASES / "datasheet_ci_cut.log")
+
+    def test_garbled_time_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_ci_wall(CASES / "datasheet_ci_garbled.log")
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_ci_wall(CASES / "no_such_ci.log")
+
 if __name__ == "__main__":
     unittest.main()

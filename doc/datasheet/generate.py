@@ -9,6 +9,7 @@ import datetime
 import json
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -543,7 +544,22 @@ def layout_lines(pump_report, size, layout_image):
     ]
 
 
-def runtime_lines(alsib_report, pump_report, times):
+def read_ci_wall(path):
+    """Seconds on the line 'CI wall time: N s' that .ci/run prints once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"CI log {path} can't be read: {error}") from error
+    found = re.findall(r"^CI wall time: (.*)$", text, re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"CI log {path} holds {len(found)} lines of CI wall time, not one")
+    match = re.fullmatch(r"(\d+) s", found[0].strip())
+    if not match:
+        raise DatasheetError(f"CI log {path}: unreadable CI wall time '{found[0]}'")
+    return int(match.group(1))
+
+
+def runtime_lines(alsib_report, pump_report, times, ci_wall=None):
     bench_rows = []
     total = 0.0
     for bench, seconds in sorted(times.items(), key=lambda item: -sum(item[1])):
@@ -567,6 +583,15 @@ def runtime_lines(alsib_report, pump_report, times):
         f"The checks took {wall / 60:.1f} minutes of wall time in all, so the aim of 15 minutes is"
         f" {'met' if wall <= 15 * 60 else 'not met'} by the checks alone.",
         "",
+    ] + ([
+        f"The last run of .ci/run on a clean clone whose log was given to the generator took {ci_wall} s"
+        f" ({ci_wall / 60:.1f} minutes) of wall time, so the aim of 15 minutes is"
+        f" {'met' if ci_wall <= 15 * 60 else 'not met'} in CI. That run is a separate run from the one above.",
+        "",
+    ] if ci_wall is not None else [
+        "No log of .ci/run was given to the generator, so CI's own wall time is not recorded here.",
+        "",
+    ]) + [
         "The time of each bench is listed below. It is taken from the times at which each run's log was opened"
         " and last written, not from a CPU counter. Each ngspice run is single-threaded, so that time stands for"
         f" its CPU time. The benches of {alsib_report.get('name', 'the whole macro')} took {total / 60:.1f}"
@@ -635,6 +660,7 @@ def main(argv=None):
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--root", default=".", help="folder that included limits files are relative to")
+    parser.add_argument("--ci-log", help="log of .ci/run, for CI's wall time")
     arguments = parser.parse_args(argv)
 
     try:
@@ -660,7 +686,8 @@ def main(argv=None):
         lines += characteristics_lines(rows, pump_rows, arguments.alsib, arguments.pump)
         lines += curves_lines(figures, missing)
         lines += layout_lines(pump_report, size, layout_link)
-        lines += runtime_lines(alsib_report, pump_report, bench_times(arguments.alsib))
+        ci_wall = read_ci_wall(arguments.ci_log) if arguments.ci_log else None
+        lines += runtime_lines(alsib_report, pump_report, bench_times(arguments.alsib), ci_wall)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -46,7 +46,7 @@ At each rising edge of CLK, DEC becomes 1 when VBB lies above the trip level, an
 
 ## 3. Parameters
 
-The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER --out FOLDER` with the folders /tmp/model/run2 (tt), /tmp/model/run3 (ss_m40_1v62) and /tmp/model/run4 (ff_85_1v98). In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
+The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner, and the sign-off run of `make test` (build/signoff/alsib/spec/model) gave the same level errors to within 0.01 mV. In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
 
 | Parameter | Unit | tt | ss_m40_1v62 | ff_85_1v98 | Source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The charge is linear in VBB within the fit over -0.5 to -1.1 V, and the VDD term
 
 The bench runs the whole-macro deck, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). The block runs take about 3 CPU-minutes at tt besides the whole-macro deck. It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs. benches/model.py runs the model with the pump bench's conditions (VBB from 0 V, 100 pF, 20 uA, the committed code 16, EN rising at 5 ns, 4 us) and the pump bench's deck on the whole macro at the same corner. Both are measured by the pump bench's own functions. The row model_level requires the two levels to agree within 8 mV at every corner.
 
-The results are listed below. Run 1 is the same bench at tt before the tap's slow settling was modelled (/tmp/model/run1).
+The results are listed below. Run 1 is the same bench at tt before the tap's slow settling was modelled, a scratch run that the project does not keep.
 
 | Figure | tt model | tt transistors | ss_m40_1v62 model | ss_m40_1v62 transistors | ff_85_1v98 model | ff_85_1v98 transistors |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ At 0 uA only the divider current loads VBB, so the bursts come every 2.2 us. The
 
 ## 6. Fault
 
-tests/faults/divider_lower_units_long.patch enters the eight lower units of the divider 246.40 um long in place of 236.40 um in the generator and the schematic, a slip of one digit. It was checked on a copy of the tree with `make netlist` and `signoff sim signoff/alsib.toml offset --corner tt --samples 0 -j 1 --out /tmp/model/faultrun`. The untrimmed level moved from -998.99 mV to -1038.99 mV, so the row untrimmed_level (-1025 to -975 mV) fails. The model bench follows the moved trip level, so model_level does not catch this fault, and the model bench was not run on it.
+tests/faults/divider_lower_units_long.patch enters the eight lower units of the divider 246.40 um long in place of 236.40 um in the generator and the schematic, a slip of one digit. It was checked on a copy of the tree with `make netlist` and `signoff sim signoff/alsib.toml offset --corner tt --samples 0 -j 1`. The faults check of `signoff run signoff/alsib.toml` in `make test` also reports it caught. The untrimmed level moved from -998.99 mV to -1038.99 mV, so the row untrimmed_level (-1025 to -975 mV) fails. The model bench follows the moved trip level, so model_level does not catch this fault, and the model bench was not run on it.
 
 ## 7. Problems met
 

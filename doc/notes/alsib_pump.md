@@ -187,7 +187,7 @@ The resting figures below come from a scratch deck that is not kept in the proje
 ## 7. Open items
 
 - The p-well forward bias meets its limit at every corner, but with 25 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
-- The drivers of P1 to P4, Q5 and Q6 go beyond the rails while they hold their capacitors, so the highest voltage on a 1.8 V driver against either rail (lv_max_v) exceeds VDD. The own row driver_rail holds it to VDD (lv_rail_ratio at most 1) and is out of reach, as Section 7.1 shows. Its best figure is 1.032 at ff_85_1v98 (2.043 V at 1.98 V) on the extracted core.
+- The drivers of P1 to P4, Q5 and Q6 go beyond the rails while they hold their capacitors, so the highest voltage on a 1.8 V driver against either rail (lv_max_v) exceeds VDD. The own row driver_rail holds it to VDD (lv_rail_ratio at most 1) and is out of reach, as Section 7.1 shows. On the extracted core the row reads 1.031, 1.041 and 1.032 at tt, ss_m40_1v62 and ff_85_1v98 (2.043 V at 1.98 V), in the iout bench of the sign-off run.
 - With C1 and C2 at the top of the planned range, one period moves 4.50 pC at ff_85_1v98 run at -40 C on the extracted core, on the plan's 4.5 pC budget for one burst (4.38 pC at 85 C). The pump bench of the whole macro on the extracted core (`signoff sim signoff/alsib.toml pump --corner ff_85_1v98`) read a ripple of 51.3 mV against the 60 mV limit, and the other corners of that bench were not run with these sizes.
 
 ### 7.1 Drivers beyond the rails
