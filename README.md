@@ -79,7 +79,7 @@ The time of each bench in the sign-off run of `make test` is listed below, from 
 | divider | 3 corners | 1 | 0.1 |
 | signoff/pump.toml | DRC, LVS, extraction, iout at 2 temperatures and the 2 faults | 48 for spec, 49 for faults | about 2 |
 
-`.ci/run` on a clean clone of commit 468506c with an empty HOME passed in 1637 s (27 min 17 s) of CI wall time. There signoff/pump.toml ended SIGNOFF PASS, and signoff/alsib.toml ended SIGNOFF OPEN with the out-of-reach driver row as its only failing item. The commits after it change the documents, the datasheet generator and one shared helper of the model bench, and the figures above are those of the `make test` run.
+`.ci/run` on a clean clone of commit 6e7c61d with an empty HOME passed in 1540 s (25 min 40 s) of CI wall time, against the aim of 15 minutes, which is not met. There signoff/pump.toml ended SIGNOFF PASS, and signoff/alsib.toml ended SIGNOFF OPEN with the out-of-reach driver row as its only failing item. Its figures equal those of the `make test` run above.
 
 ## 2. Set-up
 

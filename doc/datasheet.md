@@ -165,7 +165,7 @@ CI runs `make test`, which netlists the schematics, draws the pump, runs the uni
 
 The checks took 30.1 minutes of wall time in all, so the aim of 15 minutes is not met by the checks alone.
 
-The last run of .ci/run on a clean clone whose log was given to the generator took 1637 s (27.3 minutes) of wall time, so the aim of 15 minutes is not met in CI. That run is a separate run from the one above.
+The last run of .ci/run on a clean clone whose log was given to the generator took 1540 s (25.7 minutes) of wall time, so the aim of 15 minutes is not met in CI. That run is a separate run from the one above.
 
 The time of each bench is listed below. It is taken from the times at which each run's log was opened and last written, not from a CPU counter. Each ngspice run is single-threaded, so that time stands for its CPU time. The benches of alsib took 202.6 CPU-minutes, or 25.3 minutes on 8 cores if they were packed without a gap.
 
