@@ -74,6 +74,19 @@ offset-codes: check-corner netlist layout
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at trim=0,16,31 --out build/signoff/offset-codes.$(CORNER)
 
 # ----------------------------------------------------------------------------
+# Transfer p-well on the supply ramp
+# ----------------------------------------------------------------------------
+
+.PHONY: pwell_ramp pwell-ramp-macro
+
+pwell_ramp: check-corner netlist layout
+	signoff sim $(CONFIG) pwell_ramp --corner $(CORNER) --out build/signoff/pwell_ramp.$(CORNER)
+
+# whole macro on the same ramp at a 10 ps step (a recorded run, not in CI)
+pwell-ramp-macro: check-corner netlist layout
+	signoff sim $(CONFIG) pwell_ramp_macro --corner $(CORNER) --out build/signoff/pwell-ramp-macro.$(CORNER)
+
+# ----------------------------------------------------------------------------
 # Trim logic
 # ----------------------------------------------------------------------------
 
@@ -207,6 +220,7 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml iout iout_offstate pwell divider offset -j 4 --out build/signoff/crossings
 	signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u \
 	    --out build/signoff/crossings-open
+	signoff sim benches/crossings.toml pwell_ramp --corner ss_m40_1v98,ff_85_1v62 -j 2 --out build/signoff/crossings-ramp
 
 # pump bench with EN rising at the clock gate's closing edge
 enable-timing: netlist layout
