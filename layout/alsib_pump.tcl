@@ -13,6 +13,7 @@ set size(MN)     {10     0.5    2}
 set size(MWA)    {90     0.5    12}
 set size(MWB)    {96     0.5    8}
 set size(MWC)    {1      0.5    1}
+set size(MWD)    {1      2      1}
 set size(MNX)    {1      0.5    1}
 set size(MP)     {16     0.5    2}
 set size(MPX)    {2      0.5    1}
@@ -39,6 +40,7 @@ set devices {
     MW1A  nhv  MWA   PW1  VBB  N1   PW1
     MN1   nhv  MN    N1   N6   VBB  PW1
     MW1C  nhv  MWC   PW1  N6   N1   PW1
+    MW1D  nhv  MWD   PW1  P2   N1   PW1
     ML6   nhv  ML    P6   B6B  VSS  VSS
     MH6   phv  MH    P6   T5   T6   T6
     MB6   nhv  MB    VDD  T5   T6   VSS
@@ -49,6 +51,7 @@ set devices {
     MB5   nhv  MB    VDD  T6   T5   VSS
     MH5   phv  MH    P5   T6   T5   T5
     ML5   nhv  ML    P5   B5B  VSS  VSS
+    MW2D  nhv  MWD   PW2  P1   N2   PW2
     MW2C  nhv  MWC   PW2  N5   N2   PW2
     MN2   nhv  MN    N2   N5   VBB  PW2
     MW2A  nhv  MWA   PW2  VBB  N2   PW2
@@ -135,7 +138,7 @@ array set access {
 set row {
     cells clock
     gap 5
-    dnw {MW1B MW1A MN1 MW1C}
+    dnw {MW1B MW1A MN1 MW1C MW1D}
     gap 5
     MP1
     gap 3
@@ -155,7 +158,7 @@ set row {
     gap 3
     MP2
     gap 5
-    dnw {MW2C MN2 MW2A MW2B}
+    dnw {MW2D MW2C MN2 MW2A MW2B}
 }
 set axis {MN4 MN3}
 

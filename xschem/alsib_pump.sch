@@ -238,6 +238,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 250 0 0 {name=CPW2 model=cap_mim_m3_1 W=5.
 C {lab_pin.sym} 300 220 0 1 {name=l149 lab=PW2}
 C {lab_pin.sym} 300 280 0 1 {name=l150 lab=N2}
 T {70 fF: the well follows the fall of N1 before switch A turns on} 130 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 250 0 0 {name=MW1D W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 220 0 1 {name=l177 lab=PW1}
+C {lab_pin.sym} 430 250 0 0 {name=l178 lab=P2}
+C {lab_pin.sym} 470 280 0 1 {name=l179 lab=N1}
+C {lab_pin.sym} 470 250 0 1 {name=l180 lab=PW1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 250 0 0 {name=MW2D W=1 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l181 lab=PW2}
+C {lab_pin.sym} 580 250 0 0 {name=l182 lab=P1}
+C {lab_pin.sym} 620 280 0 1 {name=l183 lab=N2}
+C {lab_pin.sym} 620 250 0 1 {name=l184 lab=PW2}
+T {1/2 um: D ties the well to its main node while the other driver is high, which bleeds the deep n-well drag of a supply ramp; longer leaks into VBB with VBB at -1 V} 430 310 0 0 0.2 0.2 {}
 T {N5 and N6 held low at VBB by a cross-coupled NMOS pair in the VBB p-well} -1200 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1100 600 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -1080 570 0 1 {name=l151 lab=N5}
