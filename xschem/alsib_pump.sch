@@ -248,7 +248,7 @@ C {lab_pin.sym} 620 220 0 1 {name=l181 lab=PW2}
 C {lab_pin.sym} 580 250 0 0 {name=l182 lab=P1}
 C {lab_pin.sym} 620 280 0 1 {name=l183 lab=N2}
 C {lab_pin.sym} 620 250 0 1 {name=l184 lab=PW2}
-T {1/2 um: D ties the well to its main node while the other driver is high, which bleeds the deep n-well drag of a supply ramp; longer leaks into VBB with VBB at -1 V} 430 310 0 0 0.2 0.2 {}
+T {1/2 um: the well on its main node while the other driver is high, against the deep n-well drag of a supply ramp. Wider leaks into VBB once VBB is at -1 V} 430 310 0 0 0.2 0.2 {}
 T {N5 and N6 held low at VBB by a cross-coupled NMOS pair in the VBB p-well} -1200 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1100 600 0 0 {name=MN3 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -1080 570 0 1 {name=l151 lab=N5}

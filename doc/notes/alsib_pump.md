@@ -6,9 +6,9 @@ The pump is the cross-coupled hybrid pumping circuit with an auxiliary pump of "
 
 - N3 and N4 drive the gates of MP1 and MP2. Their high level is held at VBB by the cross-coupled PMOS MP3 and MP4 (the auxiliary pump), so they swing between VBB and about VBB - 0.93 VDD. MP1 then sees about -2.5 V on its gate at the slow corner and discharges N1 to within 10 mV of VSS. A gate at -VDD would barely do so, because the threshold of the g5v0d10v5 PMOS is 1.51 V at ss and -40 C with its n-well 1.62 V above its source.
 - N5 and N6 drive the gates of MN2 and MN1. Their low level is held at VBB by the cross-coupled NMOS MN3 and MN4 in a p-well on VBB. The bottom plates of C5 and C6 are not driven by the 1.8 V drivers but by a cross-coupled doubler: CB5 and CB6 pump T5 and T6 to about 2 VDD, and the last stages MH5, ML5, MH6 and ML6 (g5v0d10v5) swing P5 and P6 from 0 V to about 1.7 VDD. N5 and N6 therefore rise above VDD, as the reference's pumped gate nodes do, while their low level stays at VBB and holds MN1 and MN2 off.
-- Each transfer NMOS sits in a p-well of its own in deep n-well on VDD. Switch A (gate on VBB) and switch B (gate on the main node) form the cross-coupled pair that gives the well the lower of the main node and VBB. Switch C (gate on the transfer gate node) ties the well to the main node while the transfer NMOS is on, which removes the body effect during the transfer and keeps the well defined while the pump rests. A 70 fF MIM capacitor from each well to its main node makes the well follow the fast fall of the main node before switch A turns on.
+- Each transfer NMOS sits in a p-well of its own in deep n-well on VDD. Switch A (gate on VBB) and switch B (gate on the main node) form the cross-coupled pair that gives the well the lower of the main node and VBB. Switch C (gate on the transfer gate node) ties the well to the main node while the transfer NMOS is on, which removes the body effect during the transfer and keeps the well defined while the pump rests. A 70 fF MIM capacitor from each well to its main node makes the well follow the fast fall of the main node before switch A turns on. Switch D (gate on the driver of the other main capacitor) ties the well to its main node while that driver is high, which is the half period in which the main node is low. It is small and long, and its task is the supply ramp (Section 5.8). There the well is lifted through its deep n-well while every other switch is still off.
 
-The reference holds the gate nodes of the transfer NMOS with the four PMOS MP5 to MP8. The low level of N5 and N6 is held here by the NMOS pair MN3 and MN4 instead. That level must follow VBB within about 0.3 V, and a PMOS can hold a node near VBB only with its gate about 1.5 V below VBB, while the same gate must sit within about 1.3 V of the high level of N5 in the other phase. That is a swing of two supplies, which no node driven by one supply has, so a PMOS anchor either leaks in one phase or does not conduct in the other. The boost of the high level above VDD comes from the doubler on P5 and P6. The core therefore holds 4 PMOS (MP1 to MP4), 10 NMOS (MN1 to MN4 and six well switches) and 8 MIM capacitors, and the doubler 2 PMOS, 4 NMOS and 2 MIM capacitors.
+The reference holds the gate nodes of the transfer NMOS with the four PMOS MP5 to MP8. The low level of N5 and N6 is held here by the NMOS pair MN3 and MN4 instead. That level must follow VBB within about 0.3 V, and a PMOS can hold a node near VBB only with its gate about 1.5 V below VBB, while the same gate must sit within about 1.3 V of the high level of N5 in the other phase. That is a swing of two supplies, which no node driven by one supply has, so a PMOS anchor either leaks in one phase or does not conduct in the other. The boost of the high level above VDD comes from the doubler on P5 and P6. The core therefore holds 4 PMOS (MP1 to MP4), 12 NMOS (MN1 to MN4 and eight well switches) and 8 MIM capacitors, and the doubler 2 PMOS, 4 NMOS and 2 MIM capacitors.
 
 The schematic carries no estimated junction or wire capacitors. The deep n-well under each p-well and the wiring are taken from the extracted layout (Section 8), on which every row that holds the pump is judged. Magic extracts a p-well over deep n-well as a linear capacitor of 120 aF/um2, area only. The kit's diode_pw2dn, rerun in periodic reverse bias by `make dnw-junction`, passes no net charge (Section 6), so the linear capacitor leaves out only the junction's bias dependence.
 
@@ -61,42 +61,46 @@ The sizes of the core are listed below, and the same reasons are written beside 
 | MW1A, MW2A | nfet_g5v0d10v5 | 90/0.5, nf 12 | PW1-N1, PW2-N2, gate VBB | Well follows a main node below VBB, and with B holds the first edges under 0.47 V |
 | MW1B, MW2B | nfet_g5v0d10v5 | 96/0.5, nf 8 | PW1-VBB gate N1, PW2-VBB gate N2 | Well back on VBB within the rise of the main node, 13 uA at ss with A |
 | MW1C, MW2C | nfet_g5v0d10v5 | 1/0.5 | PW1-N1 gate N6, PW2-N2 gate N5 | Well tied while the transfer NMOS is on |
+| MW1D, MW2D | nfet_g5v0d10v5 | 1/2 | PW1-N1 gate P2, PW2-N2 gate P1 | Well off the deep n-well drag of a supply ramp; with its gate at 0 V and VBB at -1.000 V it conducts, so it is kept weak (1.9 uA at ss and 85 C) |
 
 The last stage of each main driver is an inv_16 and a nand2_4 with both inputs tied, in parallel. It carries the pumped charge with 24 um of PMOS and, counting the series pairs of the nand2_4 at half their width, 11.7 um of NMOS. The nand2_4 adds pull-up where an inverter would add both, because a faster fall of P1 raises the forward bias of PW1 at the first fall of N1 (Section 6). On the extracted core at ss_m40_1v62 and -40 C, P1 and P2 fall in 0.19 to 0.20 ns and rise in 0.41 to 0.44 ns, under the 0.5 ns budget. The rise is kept slower than the fall on purpose, so that switch B can hold the well while the main node rises. The drivers of P3, P4, Q5 and Q6 end in inv_8 cells, and every logic and driver device is a 1.8 V device between VDD and VSS.
 
 ## 5. Results
 
-The figures of Sections 5, 5.1 and 5.4 are from the extracted core, taken from the sign-off run that `make test` makes (`signoff run signoff/alsib.toml`, the check that CI runs), in the folders of build/signoff/alsib/spec. The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. It runs at ss_m40_1v62 at -40 and 85 C for the output-current row, and at tt (27 C) and ff_85_1v98 (85 C) for the gate-drive row. Its figures are listed below.
+The figures of Sections 5, 5.1 and 5.4 are from the extracted core with switch D, by `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 -j 1` and `signoff sim signoff/alsib.toml iout_offstate --corner ss_m40_1v62 --at temp=-40,85 -j 1`. The sign-off run was not repeated with switch D. The figures without switch D are from the sign-off run that `make test` made before it (`signoff run signoff/alsib.toml`, the check that CI runs). The iout bench holds VBB at -1.000 V after a 200 ns ramp from 0 V and clocks GCLK at 50 MHz through a clkbuf_1 and a dlclkp_2. It runs at ss_m40_1v62 at -40 and 85 C for the output-current row, and at tt (27 C) and ff_85_1v98 (85 C) for the gate-drive row. Its figures are listed below.
 
 | Figure | ss, -40 C | ss, 85 C | tt, 27 C | ff, 85 C | Limit or budget |
 |---|---|---|---|---|---|
-| iout_ua (uA) | 93.37 | 89.56 | 152.23 | 219.09 | at least 80 |
-| Charge of one pump period, qperiod_pc (pC) | 1.87 | 1.79 | 3.04 | 4.38 | budget 4.5 at ff |
-| vdev_max_v (V) | 4.01 | 4.00 | 4.36 | 4.70 | at most 5.5 |
-| pwell_fwd_v (V), bench step 0.05 ns | 0.439 | 0.411 | 0.391 | 0.414 | row read from the pwell bench (Section 5.2) |
-| lv_max_v (V) | 1.687 | 1.671 | 1.856 | 2.043 | 1.98 (open, Section 7) |
-| n56_fwd_v (V) | 0.091 | 0.079 | 0.095 | 0.123 | |
-| Slowest edge of P1 and P2, edge_ns (ns) | 0.44 | 0.38 | 0.29 | 0.25 | under 0.5 at ss |
+| iout_ua (uA) | 91.77 | 87.63 | 150.14 | 216.25 | at least 80 |
+| iout_ua without switch D (uA) | 93.37 | 89.56 | 152.23 | 219.09 | |
+| Charge of one pump period, qperiod_pc (pC) | 1.84 | 1.75 | 3.00 | 4.33 | budget 4.5 at ff |
+| vdev_max_v (V) | 4.01 | 3.99 | 4.35 | 4.69 | at most 5.5 |
+| pwell_fwd_v (V), bench step 0.05 ns | 0.452 | 0.421 | 0.415 | 0.389 | row read from the pwell bench (Section 5.2) |
+| lv_max_v (V) | 1.683 | 1.673 | 1.854 | 2.043 | 1.98 (open, Section 7) |
+| n56_fwd_v (V) | 0.108 | 0.103 | 0.118 | 0.143 | |
+| Slowest edge of P1 and P2, edge_ns (ns) | 0.45 | 0.38 | 0.30 | 0.26 | under 0.5 at ss |
 
 The off-state charge counts only the charge that flows the losing way through a switch while its phase has it off: into VBB for MN1 and MN2, and from VSS into a main node below VSS for MP1 and MP2. MP1 does conduct while N3 is still at VBB just after N1 has risen, but that charge goes the intended way and is not counted.
 
 ### 5.1 Transfer gate drive
 
-The doubler drives the high level of N5 and N6 above VDD. The iout bench prints n56_over_vdd_v, the lower of the highest levels of N5 and N6 over the last 25 periods, less VDD, so that a row can hold it above 0 V at every corner. The figures below are from the same sign-off run on the extracted core.
+The doubler drives the high level of N5 and N6 above VDD. The iout bench prints n56_over_vdd_v, the lower of the highest levels of N5 and N6 over the last 25 periods, less VDD, so that a row can hold it above 0 V at every corner. The figures below are from the same runs on the extracted core.
 
 | Corner | tt, 27 C | ss_m40_1v62, -40 C | ss_m40_1v62, 85 C | ff_85_1v98, 85 C |
 |---|---|---|---|---|
-| n56_over_vdd_v (V) | 0.319 | 0.134 | 0.123 | 0.498 |
+| n56_over_vdd_v (V) | 0.309 | 0.118 | 0.106 | 0.483 |
+| n56_over_vdd_v without switch D (V) | 0.319 | 0.134 | 0.123 | 0.498 |
 
 Before the doubler, N5 and N6 peaked at VBB + 0.93 VDD, 1.05 V below VDD at ss_m40_1v62. The output current of the schematic was 101.35 and 97.54 uA at ss_m40_1v62 before the doubler and 103.77 and 101.24 uA with it, both with the estimated capacitors of the first cut. The doubler's gain went into the sizes that Section 4 lists.
 
 ### 5.2 Transfer p-well forward bias
 
-The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The extracted figures below come from `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98`, which simulates the extracted core of the drawn layout, and the schematic figures from the same command with `--schematic`. The last column is the open-loop crossing of Section 5.3, run by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98_rc_high` on the extracted core only. The run time is the elapsed time that ngspice reports.
+The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The extracted figures below come from `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98`, which simulates the extracted core of the drawn layout, and the schematic figures from the same command with `--schematic`. The drawing with switch D was run by `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98 -j 1` and the crossings by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98,ss_m40_1v98_rc_high -j 1`. The last column is the open-loop crossing of Section 5.3, run by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98_rc_high` on the extracted core only. The run time is the elapsed time that ngspice reports.
 
 | Corner | tt | ss_m40_1v62 | ff_85_1v98 | ss_m40_1v98_rc_high |
 |---|---|---|---|---|
-| pwell_fwd_v, extracted core (V) | 0.429 | 0.453 | 0.418 | 0.472 |
+| pwell_fwd_v, extracted core (V) | 0.436 | 0.463 | 0.411 | 0.470 |
+| pwell_fwd_v, extracted core without switch D (V) | 0.429 | 0.453 | 0.418 | 0.472 |
 | pwell_fwd_v, schematic, earlier sizes (V) | 0.496 | 0.491 | 0.493 | not run |
 | Run time, extracted core (s) | 58.4 | 63.2 | 53.0 | 52.0 |
 | Run time, schematic (s) | 32.0 | 35.1 | 32.1 | |
@@ -107,9 +111,10 @@ The other four crossings were run on the extracted core by `signoff sim benches/
 
 | Corner | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low |
 |---|---|---|---|---|
-| pwell_fwd_v, extracted core (V) | 0.475 | 0.390 | 0.445 | 0.418 |
+| pwell_fwd_v, extracted core (V) | 0.487 | not run | not run | not run |
+| pwell_fwd_v, extracted core without switch D (V) | 0.475 | 0.390 | 0.445 | 0.418 |
 
-At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.476 V against 0.449 V for the rise of N2 on the scratch copy), so the margin there is 25 mV. With the earlier sizes of the drawing (C1 and C2 at 33.2 um, inv_4 in the last driver stage) that corner read 0.481 V, and a scratch drawing with CPW1 and CPW2 at 6 um read 0.475 V there and 0.472 V at ss_m40_1v98_rc_high.
+At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.476 V against 0.449 V for the rise of N2 on the scratch copy), so the margin there was 25 mV. With switch D it is 13 mV, and the peak was not located. With the earlier sizes of the drawing (C1 and C2 at 33.2 um, inv_4 in the last driver stage) that corner read 0.481 V, and a scratch drawing with CPW1 and CPW2 at 6 um read 0.475 V there and 0.472 V at ss_m40_1v98_rc_high.
 
 ### 5.3 Pump-down and open loop
 
@@ -137,11 +142,12 @@ The highest stress is N3 at -3.484 V against the n-well of MP1 on VDD, at the en
 
 ### 5.4 Off-state charge
 
-The off-state bench (benches/iout_offstate.py) is a command bench, so that it also runs on the extracted core, whose devices are renumbered. It reads the netlist of the run, finds the devices of MN1, MN2, MP1 and MP2 in alsib_pump by their nets (every finger, also inside subcells and on the pieces of an RC-extracted net), and sums their currents in a copy of the iout stimulus (benches/iout_offstate.sp). It stops with an error when a switch is not found, ngspice fails or a figure is missing. The figures below come from that bench at ss_m40_1v62, where the row applies. The extracted columns are from the sign-off run of Section 5, and the schematic columns from a run with the earlier sizes of the first drawing.
+The off-state bench (benches/iout_offstate.py) is a command bench, so that it also runs on the extracted core, whose devices are renumbered. It reads the netlist of the run, finds the devices of MN1, MN2, MP1 and MP2 in alsib_pump by their nets (every finger, also inside subcells and on the pieces of an RC-extracted net), and sums their currents in a copy of the iout stimulus (benches/iout_offstate.sp). It stops with an error when a switch is not found, ngspice fails or a figure is missing. The figures below come from that bench at ss_m40_1v62, where the row applies. The extracted columns are from the run of Section 5 with switch D and from the sign-off run without it, and the schematic columns from a run with the earlier sizes of the first drawing.
 
 | Figure | Schematic, -40 C | Schematic, 85 C | Extracted, -40 C | Extracted, 85 C | Limit |
 |---|---|---|---|---|---|
-| offstate_pct (%) | 0.0000022 | 0.0348 | 0.0000049 | 0.0626 | at most 5 |
+| offstate_pct (%) | 0.0000022 | 0.0348 | 0.0000031 | 0.0575 | at most 5 |
+| offstate_pct without switch D (%) | | | 0.0000049 | 0.0626 | |
 
 On the extracted core each of the four switches is found as two fingers.
 
@@ -163,9 +169,56 @@ The start-up bench of the whole macro carries the same stress and junction probe
 
 The run takes 255 s of CPU.
 
+The 0.1 ns step of the start-up bench reads the well up to 67 mV low, so the p-well on the ramp is judged by the pwell_ramp bench at 10 ps (Section 5.8). With switch D the start-up bench on the extracted core (`signoff sim signoff/alsib.toml startup --corner CORNER -j 1`, one corner at a time) gave the figures below.
+
+| Figure | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|
+| startup_us (us) | 1.275 | 1.668 | 1.083 |
+| level_v (V) | -0.9834 | -0.9833 | -0.9780 |
+| pwell_fwd_v (V), 0.1 ns step | 0.415 | 0.481 | 0.360 |
+| n56_fwd_v (V) | 0.223 | 0.271 | 0.178 |
+| vdev_max_v (V) | 4.328 | 3.991 | 4.701 |
+| CPU time (s) | 235 | 224 | 248 |
+
 ### 5.7 Resting
 
 The resting figures below come from a scratch deck that is not kept in the project. With GCLK held low after pumping, the pump rests with MP1 on, MN2 on and every other switch off. At ff_85_1v98 with VBB held at -1.000 V, 0.11 uA flows into VBB and 2.9 uA from VDD (driver leakage and the two standard cells of the bench). At ss_m40_1v62 both are under 1 uA. The current into VBB is subthreshold conduction of MP2, whose gate rests at VBB, and it grows to 4 uA with VBB at -1.2 V.
+
+### 5.8 Supply ramp
+
+The pwell_ramp bench (benches/pwell_ramp.sp) judges the p-well on the supply ramp of the start-up bench. VDD rises from 0 V over 1 us through 0.5 Ohm, and the pump alone runs into 100 pF and 20 uA from the clkbuf_2, clkinv_2 and dlclkp_2 of the regulation logic on the same ramping supply. The gate input of the dlclkp_2 is tied high, because VBB lies above the trip level throughout the ramp, so the pump is clocked as soon as those cells can switch. Every node starts at 0 V. The bench steps at 10 ps over the first 1.5 us and prints pwell_fwd_v and n56_fwd_v from the probes of Section 5.6. The own row pwell_ramp holds pwell_fwd_v to at most 0.5 V at every corner, beside the pwell_bias row, and the stretch row pwell_ramp_n56 prints n56_fwd_v.
+
+The figures below are from the extracted core, by `signoff sim signoff/alsib.toml pwell_ramp --corner ss_m40_1v62,tt,ff_85_1v98 -j 2`. The drawing without switch D was run at ss_m40_1v62 only. The CPU time is the total analysis time that ngspice reports for the drawing with switch D.
+
+| Figure | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|
+| pwell_fwd_v without switch D (V) | not run | 0.526 | not run |
+| pwell_fwd_v with switch D (V) | 0.417 | 0.483 | 0.379 |
+| n56_fwd_v without switch D (V) | not run | 0.239 | not run |
+| n56_fwd_v with switch D (V) | 0.202 | 0.244 | 0.162 |
+| CPU time (s) | 236 | 244 | 229 |
+
+Without switch D, PW2 peaked 0.526 V above VBB at the first rise of N2 at 0.788 us, with VDD at 1.28 V. With switch D the highest peak at ss_m40_1v62 is the first rise of N1 as the cells start to switch (0.697 us, VDD at 1.13 V), where PW1 starts 0.23 V above VBB. Switch D cannot help there, because P2 is still low. These times were read on scratch copies of the bench that save the well nodes, run on the extracted netlist with the switch added by hand (0.475 V), and not kept.
+
+The whole macro is the faithful case but costs about three times the CPU. The deck benches/pwell_ramp_macro.sp is the start-up bench cut to 1.5 us at a 10 ps step with the same probes, run by `make pwell-ramp-macro CORNER=ss_m40_1v62` (`signoff sim signoff/alsib.toml pwell_ramp_macro --corner ss_m40_1v62`) outside CI. At ss_m40_1v62 it reads at most the pump alone, as listed below, so the pump alone stands for it.
+
+| Figure, ss_m40_1v62 | Pump alone | Whole macro |
+|---|---|---|
+| pwell_fwd_v without switch D (V) | 0.526 | 0.516 |
+| n56_fwd_v without switch D (V) | 0.239 | 0.269 |
+| pwell_fwd_v with switch D (V) | 0.483 | 0.481 |
+| n56_fwd_v with switch D (V) | 0.244 | 0.272 |
+| CPU time without switch D (s) | 238 | 655 |
+| CPU time with switch D (s) | 244 | 682 |
+
+The whole macro reads N5 and N6 up to 30 mV deeper than the pump alone, so the stretch row is the pump alone's and not a bound on the macro.
+
+At the crossings, `signoff sim benches/crossings.toml pwell_ramp --corner ss_m40_1v98` and `--corner ff_85_1v62` on the extracted core with switch D gave the figures below.
+
+| Figure | ss_m40_1v98 | ff_85_1v62 |
+|---|---|---|
+| pwell_fwd_v (V) | 0.493 | 0.352 |
+| n56_fwd_v (V) | 0.213 | 0.186 |
 
 ## 6. Problems met
 
@@ -183,10 +236,13 @@ The resting figures below come from a scratch deck that is not kept in the proje
 - On the first extracted core the p-well forward bias read 0.476 to 0.496 V and 0.514 V at the open-loop crossing, with PW1 above N1 at the first fall of N1 and PW2 above VBB at the first rise of N2. Within these first edges the well switches act mostly as capacitors. The gate of switch A couples the well to VBB, which helps at the rise, and the gate of switch B couples it to the main node, as CPW1 does, which helps at the fall. A 5 x 5 um MIM capacitor from each well to VBB, which lowered the peak on the schematic, raised it on the extracted core to 0.537 V at tt and 0.578 V at the crossing (60 and 72 um switches), because together with the drawn deep n-well junction it held the well up while N1 fell. It is not used. Switch A was widened from 30 to 90 um, switch B from 48 to 96 um and CPW1 and CPW2 from 5 to 5.75 um, which gives 0.465 V at the crossing. Narrower switches left the crossing at 0.475 to 0.485 V (60 and 72 um, 75 and 72 um, 75 and 96 um, and 90 and 72 um with CPW at 6 um), CPW at 5.5 um gave 0.469 V, and 105 and 120 um gave only 0.468 V. The wider switches cost 13 uA of output current at ss_m40_1v62, against 6.5 uA for 60 and 72 um.
 - To bring the rise of P1 and P2 under 0.5 ns, the inv_4 of the last stage was first replaced by an inv_8. The rise fell from 0.51 to 0.44 ns at ss_m40_1v62 and -40 C, but the fall of P1 sped up from 0.16 to 0.15 ns at the start of a pump-down, and the pwell bench read 0.495 V at ss_m40_1v98, where the earlier drivers with the same 34 um C1 and C2 read 0.481 V. A nand2_4 with both inputs tied adds the same pull-up with little pull-down, so it took the place of the inv_8.
 - The wider logic group moved the metal 4 bridge of P3 from its driver to the riser of C3, just beside the PW1 well, and 2.6 fF from P3 to PW1 lifted the well before the first fall of N1 (0.485 V at ss_m40_1v98). For a net with one pin in each channel the two places tie, and the choice fell to rounding. The script now counts the distance in half grid steps, so that a tie goes to the pin in the lower channel, which put the bridge of P3 back at its driver and gave 0.475 V. No other bridge moved.
+- On the supply ramp the transfer p-well read 0.526 V at ss_m40_1v62 on the extracted core (`signoff sim signoff/alsib.toml pwell_ramp --corner ss_m40_1v62`), over its 0.5 V limit, and 0.516 V in the whole macro at the same step. Below about 1.1 V of VDD at that corner every well switch is off, and the 66 fF from each well to its deep n-well lifts the well with VDD, to 0.23 V above VBB by the time the cells start to switch. The first edges then lift it further while switch B, with about VDD on its gate, barely conducts. Four changes were tried on scratch copies of the extracted netlist with the devices added by hand, run with the bench's stimulus at ss_m40_1v62, and not kept. A 3 kOhm resistor from each well to VBB gave 0.513 V on the ramp but 0.552 V in the pwell bench, because N2 waits up to 0.78 V below VBB for its transfer and switch A, with that little gate drive, cannot hold the well down against the resistor. GCLK held low by an ideal source until VDD reached 1.38 V or 1.62 V gave 0.548 V and 0.589 V, because the resting pump leaves PW2 floating (N5 has no high level yet) while the drag grows with VDD. Switch C widened from 1 to 4 um gave 0.525 V, for the same reason. Switch D at 4/0.5 um gave 0.475 V, since P1 is high whenever N2 is low, at rest too, and it holds PW2 on N2 against the drag. Drawn at that size, it cut the output current of `signoff run signoff/pump.toml` to 84.7 and 70.2 uA at -40 and 85 C. With VBB at -1.000 V, the gate of D at 0 V stands 1 V above the well, so D conducts from the high main node into the well and on through switch B into VBB. At 1/2 um it gives 0.483 V drawn, and costs 1.6 and 1.9 uA (91.75 and 87.63 uA).
 
 ## 7. Open items
 
-- The p-well forward bias meets its limit at every corner, but with 25 mV of margin at the crossing ss_m40_1v98 (Section 5.2), where the MIM capacitance is low.
+- The p-well forward bias meets its limit at every corner, but with 13 mV of margin at the crossing ss_m40_1v98 with switch D (25 mV without it, Section 5.2), where the MIM capacitance is low.
+- On the supply ramp the margin is 17 mV at ss_m40_1v62 and 7 mV at the crossing ss_m40_1v98 (Section 5.8). At ss_m40_1v62 the peak comes from the drag of the deep n-well before the cells start to switch, and at the crossing it was not located. A further cut needs a well tie that conducts below about 1.1 V of VDD and stays off with VBB at -1.000 V, or a supply detector that holds both wells on VBB until VDD is good. Neither was tried.
+- N5 and N6 fall up to 0.24 V below VBB on the ramp in the pump alone and 0.27 V in the whole macro, which forward-biases the drains of MN3 and MN4 in the VBB p-well. It is printed beside the row and holds no limit.
 - The drivers of P1 to P4, Q5 and Q6 go beyond the rails while they hold their capacitors, so the highest voltage on a 1.8 V driver against either rail (lv_max_v) exceeds VDD. The own row driver_rail holds it to VDD (lv_rail_ratio at most 1) and is out of reach, as Section 7.1 shows. On the extracted core the row reads 1.031, 1.041 and 1.032 at tt, ss_m40_1v62 and ff_85_1v98 (2.043 V at 1.98 V), in the iout bench of the sign-off run.
 - With C1 and C2 at the top of the planned range, one period moves 4.50 pC at ff_85_1v98 run at -40 C on the extracted core, on the plan's 4.5 pC budget for one burst (4.38 pC at 85 C). The pump bench of the whole macro on the extracted core (`signoff sim signoff/alsib.toml pump --corner ff_85_1v98`) read a ripple of 51.3 mV against the 60 mV limit, and the other corners of that bench were not run with these sizes.
 
@@ -205,7 +261,7 @@ The excess falls roughly as the drive grows, as the on-resistance does, and is s
 
 ## 8. Layout
 
-The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 294 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 273.44 x 93.13 um, 25,465 um2.
+The pump is drawn by layout/alsib_pump.tcl, a Magic script that places the kit's g5v0d10v5 and MIM generators and the hd standard cells and wires them on channels of its own. `make layout` writes build/layout/alsib_pump.gds, and `signoff run signoff/pump.toml` judges it: zero DRC errors in KLayout and in Magic, an LVS match of 296 devices and the 4 ports, and the output current of the extracted netlist. The cell measures 277.67 x 94.53 um, 26,248 um2.
 
 ### 8.1 Floorplan
 
@@ -214,15 +270,15 @@ The devices and standard cells stand in one row. A channel of metal 3 tracks run
 | Group | Contents |
 |---|---|
 | Logic | Delay line, the six phase gates, the drivers of P1 to P4 |
-| PW1 well | MW1B, MW1A, MN1, MW1C |
+| PW1 well | MW1B, MW1A, MN1, MW1C, MW1D |
 | Left of the centre | MP1, the driver of Q6, ML6, MH6, MB6, MP3 |
 | VBB well | MN4, MN3 |
 | Right of the centre | MP4, MB5, MH5, ML5, the driver of Q5, MP2 |
-| PW2 well | MW2C, MN2, MW2A, MW2B |
+| PW2 well | MW2D, MW2C, MN2, MW2A, MW2B |
 
 The MIM row is mirrored about the centre of MN4 and MN3, with C1, CPW1, C3, C6 and CB6 to the left and CB5, C5, C4, CPW2 and C2 to the right, so that each half of the doubler stands under its boost capacitor and the gate capacitor it drives. The delay line and the phase gates share one group with the main drivers, so that only driver outputs and the gate outputs X5 and X6 cross the row. MP1 and MP2 stand inward of their wells, next to MP3 and MP4. This keeps N3 and N4 short at the cost of a few um on N1 and N2, because C3 to C6 are a ninth to a fifth of C1 and C2 and a fF on N3 to N6 takes that much more of their swing.
 
-Each of the three wells is one p-well in deep n-well, closed by an n-well ring on VDD. Every g5v0d10v5 device has a guard ring of its own, which also taps its body, so each transfer p-well is tapped by the rings of its four switches. VDD, VSS, GCLK and VBB are labelled on their metal 3 tracks in the top cell.
+Each of the three wells is one p-well in deep n-well, closed by an n-well ring on VDD. Every g5v0d10v5 device has a guard ring of its own, which also taps its body, so each transfer p-well is tapped by the rings of its five switches. VDD, VSS, GCLK and VBB are labelled on their metal 3 tracks in the top cell.
 
 ### 8.2 Matching
 
