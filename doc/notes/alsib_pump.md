@@ -188,13 +188,13 @@ The resting figures below come from a scratch deck that is not kept in the proje
 
 The pwell_ramp bench (benches/pwell_ramp.sp) judges the p-well on the supply ramp of the start-up bench. VDD rises from 0 V over 1 us through 0.5 Ohm, and the pump alone runs into 100 pF and 20 uA from the clkbuf_2, clkinv_2 and dlclkp_2 of the regulation logic on the same ramping supply. The gate input of the dlclkp_2 is tied high, because VBB lies above the trip level throughout the ramp, so the pump is clocked as soon as those cells can switch. Every node starts at 0 V. The bench steps at 10 ps over the first 1.5 us and prints pwell_fwd_v and n56_fwd_v from the probes of Section 5.6. The own row pwell_ramp holds pwell_fwd_v to at most 0.5 V at every corner, beside the pwell_bias row, and the stretch row pwell_ramp_n56 prints n56_fwd_v.
 
-The figures below are from the extracted core, by `signoff sim signoff/alsib.toml pwell_ramp --corner ss_m40_1v62,tt,ff_85_1v98 -j 2`. The drawing without switch D was run at ss_m40_1v62 only. The CPU time is the total analysis time that ngspice reports for the drawing with switch D.
+The figures below are from the extracted core, by `signoff sim signoff/alsib.toml pwell_ramp --corner ss_m40_1v62,tt,ff_85_1v98 -j 2`. The drawing without switch D was run by the same command at ss_m40_1v62, and at tt and ff_85_1v98 by scratch copies of the bench on its extracted netlist that also save the well nodes. The CPU time is the total analysis time that ngspice reports for the drawing with switch D.
 
 | Figure | tt | ss_m40_1v62 | ff_85_1v98 |
 |---|---|---|---|
-| pwell_fwd_v without switch D (V) | not run | 0.526 | not run |
+| pwell_fwd_v without switch D (V) | 0.468 | 0.526 | 0.405 |
 | pwell_fwd_v with switch D (V) | 0.417 | 0.483 | 0.379 |
-| n56_fwd_v without switch D (V) | not run | 0.239 | not run |
+| n56_fwd_v without switch D (V) | 0.197 | 0.239 | 0.159 |
 | n56_fwd_v with switch D (V) | 0.202 | 0.244 | 0.162 |
 | CPU time (s) | 236 | 244 | 229 |
 
