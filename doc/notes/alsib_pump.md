@@ -303,10 +303,11 @@ Magic extracts the flattened layout with capacitance only (parasitics "c") and f
 
 ### 8.4 Output current
 
-The output current of the iout bench on the extracted core and on the schematic is listed below, with the sizes of Section 4. The extracted figures come from `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, and its ss figures equal those of `signoff run signoff/pump.toml`. The schematic figures come from the same command with `--schematic` at ss_m40_1v62. The row with the earlier sizes (C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4) is from the sign-off run of that drawing.
+The output current of the iout bench on the extracted core and on the schematic is listed below, with the sizes of Section 4. The extracted figures come from `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, and its ss figures equal those of `signoff run signoff/pump.toml`. The schematic figures come from the same command with `--schematic` at ss_m40_1v62. The row with the earlier sizes (C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4) is from the sign-off run of that drawing. The first row is from the same command with switch D, where the ss figures equal those of `signoff run signoff/pump.toml` (91.75 and 87.63 uA), and the other rows are without it.
 
 | Figure | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C | ff, -40 C | ff, 85 C |
 |---|---|---|---|---|---|---|
+| iout_ua, extracted core with switch D (uA) | 91.77 | 87.63 | 153.28 | 147.31 | 223.02 | 216.25 |
 | iout_ua, extracted core (uA) | 93.35 | 89.56 | 155.01 | 149.66 | 225.12 | 219.09 |
 | iout_ua, schematic (uA) | 99.05 | 95.86 | not run | not run | not run | not run |
 | iout_ua, extracted core, earlier sizes (uA) | 87.57 | 84.16 | 146.25 | 141.33 | 213.04 | 207.54 |
@@ -318,7 +319,7 @@ The output current of the iout bench on the extracted core and on the schematic 
 | edge_ns, extracted core (ns) | 0.44 | 0.38 | 0.30 | 0.28 | 0.25 | 0.25 |
 | edge_ns, extracted core, earlier sizes (ns) | 0.51 | 0.43 | 0.34 | 0.32 | 0.29 | 0.29 |
 
-C1 and C2 at 34 um and the stronger pull-up give 5.8 uA at ss_m40_1v62 and -40 C and 5.4 uA at 85 C, which leaves 9.6 uA above the 80 uA limit. The slowest edge is the rise of P2 at ss_m40_1v62 and -40 C, 0.44 ns against the 0.5 ns budget. The extracted core keeps 93% of the schematic's output current at ss_m40_1v62 and 85 C. Its charge of one period at ff_85_1v98 is 4.38 pC, against the plan's budget of at most 4.5 pC for one burst at the fast corner, and the same corner run at -40 C gives 4.50 pC. lv_max_v exceeds 1.98 V at ff (Section 7).
+C1 and C2 at 34 um and the stronger pull-up give 5.8 uA at ss_m40_1v62 and -40 C and 5.4 uA at 85 C, which leaves 9.6 uA above the 80 uA limit, 7.6 uA with switch D. The slowest edge is the rise of P2 at ss_m40_1v62 and -40 C, 0.44 ns against the 0.5 ns budget. The extracted core keeps 93% of the schematic's output current at ss_m40_1v62 and 85 C. Its charge of one period at ff_85_1v98 is 4.38 pC, against the plan's budget of at most 4.5 pC for one burst at the fast corner, and the same corner run at -40 C gives 4.50 pC. lv_max_v exceeds 1.98 V at ff (Section 7).
 
 The earlier well switches (30 and 48 um, CPW1 and CPW2 at 5 um) gave 100.17 uA at ss_m40_1v62 and -40 C with the earlier sizes, so the present switches cost 12.6 uA there. On a scratch copy of the extracted netlist at ss_m40_1v62 and 85 C, switch B narrowed back to 48 um gave back 6.5 uA and switch A narrowed back to 30 um 1.4 uA, so the gate of switch B on the main node carries half of the loss, and the rest comes with CPW1, CPW2, the larger wells and their wiring. On the drawing with the earlier switches, scratch copies of the extracted netlist traced the loss against the schematic: with every wiring capacitor removed the core gave the schematic's 103.8 uA, and the capacitance of the delay line nets G0 to G3B was worth about 3 uA of it. The macro's other benches were not run on this drawing for this section.
 
