@@ -303,7 +303,7 @@ Magic extracts the flattened layout with capacitance only (parasitics "c") and f
 
 ### 8.4 Output current
 
-The output current of the iout bench on the extracted core and on the schematic is listed below, with the sizes of Section 4. The extracted figures come from `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, and its ss figures equal those of `signoff run signoff/pump.toml`. The schematic figures come from the same command with `--schematic` at ss_m40_1v62. The row with the earlier sizes (C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4) is from the sign-off run of that drawing. The first row is from the same command with switch D, where the ss figures equal those of `signoff run signoff/pump.toml` (91.75 and 87.63 uA), and the other rows are without it.
+The output current of the iout bench on the extracted core and on the schematic is listed below, with the sizes of Section 4. The extracted figures come from `signoff sim signoff/alsib.toml iout --corner tt,ss_m40_1v62,ff_85_1v98 --at temp=-40,85`, and its ss figures equal those of `signoff run signoff/pump.toml`. The schematic figures come from the same command with `--schematic` at ss_m40_1v62. The row with the earlier sizes (C1 and C2 at 33.2 um, main drivers ending in an inv_16 and an inv_4) is from the sign-off run of that drawing. The first row is from the same command with switch D, where the ss figures agree within 0.03 uA with those of `signoff run signoff/pump.toml` (91.75 and 87.63 uA), and the other rows are without it.
 
 | Figure | ss, -40 C | ss, 85 C | tt, -40 C | tt, 85 C | ff, -40 C | ff, 85 C |
 |---|---|---|---|---|---|---|
