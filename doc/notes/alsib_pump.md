@@ -61,7 +61,7 @@ The sizes of the core are listed below, and the same reasons are written beside 
 | MW1A, MW2A | nfet_g5v0d10v5 | 90/0.5, nf 12 | PW1-N1, PW2-N2, gate VBB | Well follows a main node below VBB, and with B holds the first edges under 0.47 V |
 | MW1B, MW2B | nfet_g5v0d10v5 | 96/0.5, nf 8 | PW1-VBB gate N1, PW2-VBB gate N2 | Well back on VBB within the rise of the main node, 13 uA at ss with A |
 | MW1C, MW2C | nfet_g5v0d10v5 | 1/0.5 | PW1-N1 gate N6, PW2-N2 gate N5 | Well tied while the transfer NMOS is on |
-| MW1D, MW2D | nfet_g5v0d10v5 | 1/2 | PW1-N1 gate P2, PW2-N2 gate P1 | Well off the deep n-well drag of a supply ramp; with its gate at 0 V and VBB at -1.000 V it conducts, so it is kept weak (1.9 uA at ss and 85 C) |
+| MW1D, MW2D | nfet_g5v0d10v5 | 1/2 | PW1-N1 gate P2, PW2-N2 gate P1 | Well kept off the deep n-well drag of a supply ramp. A gate at 0 V still conducts with VBB at -1.000 V, so the switch is weak (1.9 uA at ss and 85 C) |
 
 The last stage of each main driver is an inv_16 and a nand2_4 with both inputs tied, in parallel. It carries the pumped charge with 24 um of PMOS and, counting the series pairs of the nand2_4 at half their width, 11.7 um of NMOS. The nand2_4 adds pull-up where an inverter would add both, because a faster fall of P1 raises the forward bias of PW1 at the first fall of N1 (Section 6). On the extracted core at ss_m40_1v62 and -40 C, P1 and P2 fall in 0.19 to 0.20 ns and rise in 0.41 to 0.44 ns, under the 0.5 ns budget. The rise is kept slower than the fall on purpose, so that switch B can hold the well while the main node rises. The drivers of P3, P4, Q5 and Q6 end in inv_8 cells, and every logic and driver device is a 1.8 V device between VDD and VSS.
 
