@@ -95,7 +95,7 @@ Before the doubler, N5 and N6 peaked at VBB + 0.93 VDD, 1.05 V below VDD at ss_m
 
 ### 5.2 Transfer p-well forward bias
 
-The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The extracted figures below come from `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98`, which simulates the extracted core of the drawn layout, and the schematic figures from the same command with `--schematic`. The drawing with switch D was run by `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98 -j 1` and the crossings by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98,ss_m40_1v98_rc_high -j 1`. The last column is the open-loop crossing of Section 5.3, run by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98_rc_high` on the extracted core only. The run time is the elapsed time that ngspice reports.
+The forward bias of a transfer p-well peaks within the first edges of a pump-down from 0 V. A step of 0.05 ns reads that peak up to 67 mV low, so the pwell bench runs only the first 300 ns of a pump-down of the pump alone (100 pF and 20 uA on VBB, GCLK never gated) at a 10 ps step and prints pwell_fwd_v, the highest of PW1 and PW2 above their main node or VBB. The extracted figures below come from `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98`, which simulates the extracted core of the drawn layout, and the schematic figures from the same command with `--schematic`. The drawing with switch D was run by `signoff sim signoff/alsib.toml pwell --corner tt,ss_m40_1v62,ff_85_1v98 -j 1` and at the five crossings by the commands below with `-j 1`. The last column is the open-loop crossing of Section 5.3, run by `signoff sim benches/crossings.toml pwell --corner ss_m40_1v98_rc_high` on the extracted core only. The run time is the elapsed time that ngspice reports.
 
 | Corner | tt | ss_m40_1v62 | ff_85_1v98 | ss_m40_1v98_rc_high |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The other four crossings were run on the extracted core by `signoff sim benches/
 
 | Corner | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ff_85_1v98_rc_low |
 |---|---|---|---|---|
-| pwell_fwd_v, extracted core (V) | 0.487 | not run | not run | not run |
+| pwell_fwd_v, extracted core (V) | 0.487 | 0.386 | 0.446 | 0.427 |
 | pwell_fwd_v, extracted core without switch D (V) | 0.475 | 0.390 | 0.445 | 0.418 |
 
 At ss_m40_1v98 the MIM capacitance is low, and the fall of N1 sets the peak (0.476 V against 0.449 V for the rise of N2 on the scratch copy), so the margin there was 25 mV. With switch D it is 13 mV, and the peak was not located. With the earlier sizes of the drawing (C1 and C2 at 33.2 um, inv_4 in the last driver stage) that corner read 0.481 V, and a scratch drawing with CPW1 and CPW2 at 6 um read 0.475 V there and 0.472 V at ss_m40_1v98_rc_high.
