@@ -186,7 +186,7 @@ The resting figures below come from a scratch deck that is not kept in the proje
 
 ### 5.8 Supply ramp
 
-The pwell_ramp bench (benches/pwell_ramp.sp) judges the p-well on the supply ramp of the start-up bench. VDD rises from 0 V over 1 us through 0.5 Ohm, and the pump alone runs into 100 pF and 20 uA from the clkbuf_2, clkinv_2 and dlclkp_2 of the regulation logic on the same ramping supply. The gate input of the dlclkp_2 is tied high, because VBB lies above the trip level throughout the ramp, so the pump is clocked as soon as those cells can switch. Every node starts at 0 V. The bench steps at 10 ps over the first 1.5 us and prints pwell_fwd_v and n56_fwd_v from the probes of Section 5.6. The own row pwell_ramp holds pwell_fwd_v to at most 0.5 V at every corner, beside the pwell_bias row, and the stretch row pwell_ramp_n56 prints n56_fwd_v.
+The pwell_ramp bench (benches/pwell_ramp.sp) judges the p-well on the supply ramp of the start-up bench. VDD rises from 0 V over 1 us through 0.5 Ohm, and the pump alone runs into 100 pF and 20 uA from the clkbuf_2, clkinv_2 and dlclkp_2 of the regulation logic on the same ramping supply. The gate input of the dlclkp_2 is tied high, because VBB lies above the trip level throughout the ramp, so the pump is clocked as soon as those cells can switch. Every node starts at 0 V. The bench steps at 10 ps over the first 1.5 us and prints pwell_fwd_v and n56_fwd_v from the probes of Section 5.6. The own row pwell_ramp holds pwell_fwd_v to at most 0.5 V at every corner, beside the pwell_bias row. n56_fwd_v is printed beside it and holds no limit.
 
 The figures below are from the extracted core, by `signoff sim signoff/alsib.toml pwell_ramp --corner ss_m40_1v62,tt,ff_85_1v98 -j 2`. The drawing without switch D was run by the same command at ss_m40_1v62, and at tt and ff_85_1v98 by scratch copies of the bench on its extracted netlist that also save the well nodes. The CPU time is the total analysis time that ngspice reports for the drawing with switch D.
 
@@ -211,7 +211,7 @@ The whole macro is the faithful case but costs about three times the CPU. The de
 | CPU time without switch D (s) | 238 | 655 |
 | CPU time with switch D (s) | 244 | 682 |
 
-The whole macro reads N5 and N6 up to 30 mV deeper than the pump alone, so the stretch row is the pump alone's and not a bound on the macro.
+The whole macro reads N5 and N6 up to 30 mV deeper than the pump alone, so the printed n56_fwd_v is the pump alone's and not a bound on the macro.
 
 At the crossings, `signoff sim benches/crossings.toml pwell_ramp --corner ss_m40_1v98` and `--corner ff_85_1v62` on the extracted core with switch D gave the figures below.
 
