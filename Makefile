@@ -74,6 +74,31 @@ offset-codes: check-corner netlist layout
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 --at trim=0,16,31 --out build/signoff/offset-codes.$(CORNER)
 
 # ----------------------------------------------------------------------------
+# Trimmed level over mismatch
+# ----------------------------------------------------------------------------
+
+TRIM_CODES    := benches/trim_mismatch_codes.txt
+MISMATCH_JOBS ?= 2
+
+.PHONY: trim-mismatch-codes trim-mismatch-30
+
+# codes that the eight samples' searches find at tt, committed as a table
+trim-mismatch-codes: netlist rtl layout
+	-signoff sim $(CONFIG) trim_mismatch --corner tt --samples 8 -j $(MISMATCH_JOBS) \
+	    --out build/signoff/trim-mismatch-codes
+	$(PYTHON) benches/trim_mismatch.py --table build/signoff/trim-mismatch-codes --samples 8 --output $(TRIM_CODES)
+
+# The same over 30 samples at every corner, a recorded run outside CI. The
+# table of its own tt searches stays in build/ and serves the other corners.
+trim-mismatch-30: netlist rtl layout
+	-signoff sim $(CONFIG) trim_mismatch --corner tt --samples 30 -j $(MISMATCH_JOBS) \
+	    --out build/signoff/trim-mismatch-30.tt
+	$(PYTHON) benches/trim_mismatch.py --table build/signoff/trim-mismatch-30.tt --samples 30 \
+	    --output build/trim_mismatch_codes_30.txt
+	TRIM_CODES=$(CURDIR)/build/trim_mismatch_codes_30.txt signoff sim $(CONFIG) trim_mismatch \
+	    --corner ss_m40_1v62,ff_85_1v98 --samples 30 -j $(MISMATCH_JOBS) --out build/signoff/trim-mismatch-30.corners
+
+# ----------------------------------------------------------------------------
 # Trim logic
 # ----------------------------------------------------------------------------
 

@@ -14,12 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from iout_offstate import NetlistError, subcircuits  # noqa: E402
 from iout_offstate import stock_cells as kit_cells  # noqa: E402
-from pump_measure import measure  # noqa: E402
+from steady_measure import steady  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 
 MODEL_SOURCE = ROOT / "rtl" / "alsib_model.sv"
 MODEL_BENCH  = ROOT / "benches" / "model_tb.sv"
-PUMP_DECK    = ROOT / "benches" / "pump.sp"
+STEADY_DECK  = ROOT / "benches" / "steady.sp"
 OFFSET_DECK  = ROOT / "benches" / "offset.sp"
 TRIM_CODE    = ROOT / "spice" / "alsib_trim_code.spice"
 PARAMS_FILE  = "alsib_model_params.vh"
@@ -35,6 +35,8 @@ STOCK_CELLS   = ("sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__clkbuf_2", "sky1
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+STEADY_PARAMS = ("v_start", "t_enable", "t_settle", "t_window")
 
 
 class BenchError(Exception):
@@ -128,6 +130,17 @@ def committed_code(text):
     if not match or not 0 <= int(match.group(1)) <= 31:
         raise BenchError("no trim_code from 0 to 31 in the committed code")
     return int(match.group(1))
+
+
+def deck_parameters(text, names):
+    """Plain numeric .param values of a deck, in SI units, failing on a name that is missing."""
+    found = {}
+    for match in re.finditer(rf"^\s*\.param\s+(\w+)\s*=\s*({NUMBER})([fpnum]?)\s*$", text, re.M | re.I):
+        found[match.group(1).lower()] = float(match.group(2)) * SCALES[match.group(3).lower()]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no plain .param " + ", ".join(missing) + " in the deck")
+    return {name: found[name] for name in names}
 
 
 def parameter_list(values):
@@ -284,7 +297,7 @@ def ngspice(folder, name, text):
     return work, output
 
 
-def run_model(folder, vdd, vref, code):
+def run_model(folder, vdd, vref, code, start):
     binary = folder / "model_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", str(folder), "-o", str(binary),
                                str(MODEL_SOURCE), str(MODEL_BENCH)], cwd=folder, capture_output=True, text=True)
@@ -292,7 +305,8 @@ def run_model(folder, vdd, vref, code):
         raise BenchError("iverilog failed: " + compiled.stdout + compiled.stderr)
     table = folder / "model.dat"
     result = subprocess.run(["vvp", "-n", str(binary), f"+vdd={vdd}", f"+vref={vref}", f"+load={LOAD_A}",
-                             f"+trim={code}", "+enable_ns=5", "+stop_ns=4020", f"+table={table}"],
+                             f"+trim={code}", f"+enable_ns={1e9 * start['t_enable']:.6g}",
+                             f"+stop_ns={1e9 * steady_stop_s(start):.6g}", f"+table={table}"],
                             cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
@@ -300,11 +314,14 @@ def run_model(folder, vdd, vref, code):
     return table
 
 
-def vbb_figures(table, gclk, vdd):
+def steady_stop_s(start):
+    return start["t_enable"] + start["t_settle"] + start["t_window"] + 5e-9
+
+
+def vbb_figures(table, gclk, vdd, start):
     time, columns = read_table(table, ["v(vbb)", gclk, "v(en)"])
-    found = measure(time, columns["v(vbb)"], columns[gclk], columns["v(en)"], vdd)
-    if "pumpdown_us" not in found:
-        raise BenchError(f"VBB never reaches -0.900 V in {table}")
+    found = steady(time, columns["v(vbb)"], columns[gclk], columns["v(en)"], vdd,
+                   settle=start["t_settle"], length=start["t_window"])
     return time, columns["v(vbb)"], found
 
 
@@ -329,11 +346,12 @@ def main():
     jobs = max(1, int(os.environ.get("MODEL_JOBS", "3")))
 
     code = committed_code(TRIM_CODE.read_text())
+    start = deck_parameters(STEADY_DECK.read_text(), STEADY_PARAMS)
     cells = stock_cells(netlist.read_text())
 
     # whole macro first, since it is the longest run
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        macro = pool.submit(ngspice, folder, "pump", project_deck(PUMP_DECK, header, netlist, cells))
+        macro = pool.submit(ngspice, folder, "steady", project_deck(STEADY_DECK, header, netlist, cells))
         held = {level: pool.submit(ngspice, folder, f"held_{abs(level):.2f}".replace(".", "v"),
                                    held_deck(level, header, netlist, cells))
                 for level in HELD_LEVELS_V}
@@ -364,9 +382,10 @@ def main():
         found = figures_of(settle.result()[1], ["sense_early", "sense_late", "sense_dc"])
         tau, lag = settling(found["sense_early"], found["sense_late"], found["sense_dc"])
 
-        # model at the pump bench's conditions
+        # model started settled, as the whole macro is
         values = {
             "C_OUT_F": C_OUT_F,
+            "VBB_START_V": start["v_start"],
             "C_MACRO_F": c_macro,
             "DIVIDER_R_OHM": divider_r,
             "DIVIDER_LAG_RATIO": lag,
@@ -378,23 +397,27 @@ def main():
             "COMP_OFFSET_CODE31_V": offsets[31],
         }
         (folder / PARAMS_FILE).write_text(parameter_list(values))
-        model_time, model_vbb, model = vbb_figures(run_model(folder, vdd, vref, code), "v(xdut.gclk)", vdd)
+        model_time, model_vbb, model = vbb_figures(run_model(folder, vdd, vref, code, start), "v(xdut.gclk)",
+                                                   vdd, start)
         write_waveform(folder / "model_vbb.csv", model_time, model_vbb)
 
         work, _ = macro.result()
-    macro_time, macro_vbb, transistor = vbb_figures(work / "pump.dat", "v(xdut.gclk)", vdd)
+    macro_time, macro_vbb, transistor = vbb_figures(work / "steady.dat", "v(xdut.gclk)", vdd, start)
     write_waveform(folder / "transistor_vbb.csv", macro_time, macro_vbb)
 
     printed = {
         "level_error_mv": level_error_mv(model["level_v"], transistor["level_v"]),
         "model_level_v": model["level_v"],
         "transistor_level_v": transistor["level_v"],
+        "transistor_first_level_v": transistor["first_level_v"],
+        "transistor_second_level_v": transistor["second_level_v"],
+        "transistor_drift_mv": transistor["drift_mv"],
+        "model_drift_mv": model["drift_mv"],
         "model_ripple_mv": model["ripple_mv"],
         "transistor_ripple_mv": transistor["ripple_mv"],
-        "model_pumpdown_us": model["pumpdown_us"],
-        "transistor_pumpdown_us": transistor["pumpdown_us"],
         "model_burst_periods": model["burst_periods"],
         "transistor_burst_periods": transistor["burst_periods"],
+        "transistor_regulating": transistor["regulating"],
         "model_trim_code": code,
         "block_charge_pc_at_1v0": 1e12 * c_eff * (eta * vdd - 1.0),
         "block_c_eff_pf": 1e12 * c_eff,

@@ -8,6 +8,7 @@ module alsib_model #(
   // output node
   parameter real C_OUT_F               = 100e-12,   // output capacitance on VBB, F
   parameter real C_MACRO_F             = 7.07e-12,  // the macro's own: pump, divider and wiring, F
+  parameter real VBB_START_V           = 0.0,       // VBB at time 0, with the taps settled for it, V
 
   // pump: charge of one GCLK edge, PUMP_C_EFF_F x (PUMP_ETA x VDD + VBB)
   parameter real PUMP_C_EFF_F          = 2.461e-12, // F
@@ -52,7 +53,7 @@ module alsib_model #(
   logic gclk;
 
   initial begin
-    vbb       = 0.0;
+    vbb       = VBB_START_V;
     tap_error = 0.0;
     started   = 1'b0;
     last_s   = 0.0;

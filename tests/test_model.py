@@ -184,6 +184,16 @@ class ModelRuns(unittest.TestCase):
         gclk = dict(zip((round(1e9 * moment) for moment in time), columns["v(xdut.gclk)"]))
         self.assertEqual([gclk[moment] > 0.9 for moment in (29, 31, 39, 41)], [False, True, True, False])
 
+    def test_settled_start(self):
+        # starts at -0.950 V and rises 20 uA x 100 ns / 100 pF = 20 mV with the pump off
+        settled = model_runs.Model(Path(self.folder.name) / "settled", {
+            "C_MACRO_F": 0.0, "DIVIDER_R_OHM": 1e9, "VBB_START_V": -0.950})
+        table, _ = settled.run("settled", load=20e-6, enable_ns=1e6, stop_ns=101, sample_ns=1)
+        time, columns = read_table(table, ["v(vbb)"])
+        vbb = dict(zip((round(1e9 * moment) for moment in time), columns["v(vbb)"]))
+        self.assertAlmostEqual(vbb[0], -0.950, delta=1e-6)
+        self.assertAlmostEqual(vbb[100], -0.930, delta=5e-5)
+
     def test_cmp_under_force_with_en_low(self):
         # forced to -0.990 V: above the trip of code 16 (-0.98167 V) is false,
         # above that of code 20 is true
