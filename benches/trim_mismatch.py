@@ -64,8 +64,9 @@ def write_codes(codes, command):
         "# " + "-" * 76,
         "# trim_mismatch_codes.txt    Codes found at tt by each sample's search",
         "# " + "-" * 76,
-        "# Generated from the tt runs of the trim_mismatch bench by",
+        "# Generated from the tt searches of the trim_mismatch bench by",
         f"# {command}",
+        "# The codes hold only for the wait in the trim procedure that they were found with.",
         "",
         "seed code",
     ]
@@ -271,8 +272,10 @@ def table_main(arguments):
     missing = sorted(set(range(1, arguments.samples + 1)) - set(codes))
     if missing:
         raise BenchError(f"no code found for seed {', '.join(map(str, missing))} in {arguments.run}")
-    command = (f"python3 benches/trim_mismatch.py --table {arguments.run} --samples {arguments.samples}"
-               f" --output {arguments.output}")
+    command = "make trim-mismatch-codes"
+    if Path(arguments.output).resolve() != CODE_TABLE:
+        command = (f"python3 benches/trim_mismatch.py --table {arguments.run} --samples {arguments.samples}"
+                   f" --output {arguments.output}")
     Path(arguments.output).write_text(write_codes(codes, command))
     print(f"{len(codes)} codes into {arguments.output}")
     return 0
