@@ -31,7 +31,7 @@ Between the edges VBB obeys
 
     (C_OUT_F + C_MACRO_F) dVBB/dt = LOAD_A + (VREF - VBB) / DIVIDER_R_OHM + (FORCE_V - VBB) / FORCE_OHM
 
-which is solved exactly every STEP_S and at every clock edge. A force that is connected from time 0 starts VBB at its settled level, as the tester's force holds VBB from the operating point.
+which is solved exactly every STEP_S and at every clock edge. VBB starts at VBB_START_V with no tap error, as a macro does after its taps have settled at that level. A force that is connected from time 0 starts VBB at its settled level instead, as the tester's force holds VBB from the operating point.
 
 The selected tap sits at
 
@@ -52,6 +52,7 @@ The parameters and their values at each corner are listed below. The tt values a
 |---|---|---|---|---|---|
 | C_OUT_F | F | 100e-12 | 100e-12 | 100e-12 | Output capacitor of the pump bench |
 | C_MACRO_F | F | 7.07e-12 | 6.17e-12 | 7.92e-12 | Ramp of 10 mV in 20 ns on VBB with the pump idle, pump and divider attached |
+| VBB_START_V | V | -1.000 | -1.000 | -1.000 | v_start of the steady deck (the default is 0 V, a start from a discharged output) |
 | PUMP_C_EFF_F | F | 2.461e-12 | 2.003e-12 | 2.787e-12 | Least-squares line through the charge per edge at -0.5, -0.8 and -1.1 V |
 | PUMP_ETA | | 0.898 | 0.902 | 0.901 | Same line, open-circuit level over VDD |
 | DIVIDER_R_OHM | ohm | 1.649e6 | 1.261e6 | 1.716e6 | Idle current into the held VBB, which the pump's own leakage lowers |
@@ -80,20 +81,26 @@ The charge is linear in VBB within the fit over -0.5 to -1.1 V, and the VDD term
 
 ## 4. Model against the transistors
 
-The bench runs the whole-macro deck, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). The block runs take about 3 CPU-minutes at tt besides the whole-macro deck. It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs. benches/model.py runs the model with the pump bench's conditions (VBB from 0 V, 100 pF, 20 uA, the committed code 16, EN rising at 5 ns, 4 us) and the pump bench's deck on the whole macro at the same corner. Both are measured by the pump bench's own functions. The row model_level requires the two levels to agree within 8 mV at every corner.
+The bench runs the steady deck (benches/steady.sp) on the whole macro, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs.
 
-The results are listed below. Run 1 is the same bench at tt before the tap's slow settling was modelled, a scratch run that the project does not keep.
+The steady deck starts the whole macro from its settled operating point. VBB is held at v_start = -1.000 V by .ic while the operating point is found and is released at time 0, so the divider's taps and the pump's nodes start at their DC values for that level. EN rises at 5 ns, the committed code is on the pins, and the load is 20 uA into 100 pF, as in the pump bench. The taps miss about 1% of a change of VBB at first (DIVIDER_LAG_RATIO), so a start within 30 mV of the trip leaves them within about 0.3 mV of their settled values, where a pump-down from 0 V leaves them 6 to 10 mV off for several microseconds. The model starts the same way, with VBB_START_V set to v_start and no tap error. The bench reads v_start and the window from the deck, so both always run alike.
+
+Both runs are measured by benches/steady_measure.py over 2 us that start 0.2 us after EN. The level is the highest VBB there, and the highest VBB over the window's first and second microsecond is printed as well. Their difference (transistor_drift_mv) shows whether the start was settled. The bench prints the levels, the ripple and the longest burst of both, and the block figures of Section 3. The rows that read it are listed below.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| model_level | level_error_mv, model against transistors | at most 8 mV | every corner |
+| steady_level | transistor_level_v | -1.025 to -0.975 V | every corner |
+
+The pump bench's level row reads VBB 2.5 to 4 us after a pump-down from 0 V and stays as it is. The steady level is the one that the switch sees once the taps have settled.
+
+The results below are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner with MODEL_JOBS=1 at tt and 2 elsewhere. The pump is the extracted core, and the divider, selector, comparator and logic are schematics.
 
 | Figure | tt model | tt transistors | ss_m40_1v62 model | ss_m40_1v62 transistors | ff_85_1v98 model | ff_85_1v98 transistors |
 |---|---|---|---|---|---|---|
-| Level (V) | -1.0036 | -1.0014 | -1.0006 | -0.99826 | -1.0015 | -0.99765 |
-| level_error_mv | 2.22 | | 2.33 | | 3.89 | |
-| Ripple (mV) | 26.1 | 30.6 | 20.5 | 22.2 | 41.4 | 51.3 |
-| Pump-down to -0.900 V (us) | 0.405 | 0.409 | 0.595 | 0.638 | 0.305 | 0.308 |
-| Longest burst (periods) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Level, run 1 without settling (V) | -0.99326 | -1.0014 | | | | |
+@@RESULTS@@
 
-The row model_level is met at every corner. The model's level lies 2 to 4 mV below the transistors', and its ripple is 2 to 10 mV lower. The model leaves out a short rise of VBB of about 2 mV at each rising GCLK edge on the transistors, and it moves its charge in steps. The gap in ripple is largest at the fast corner, so the model must not be used to judge the ripple row.
+@@DISCUSSION@@
 
 ## 5. Long runs
 

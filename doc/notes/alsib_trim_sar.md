@@ -196,3 +196,73 @@ Reset from time 0. With reset low from time 0, Icarus saw no falling edge, and T
 Unknown-output check. The first reset check flagged known outputs as unknown on every period, because `$isunknown` on a concatenation returns 1 in Icarus 13 even when every bit is known. The testbench now uses a reduction XOR compared with `1'bx`.
 
 Padding of the tie cell. The first flow passed the tie cell to set_placement_padding as a Liberty cell, and global placement stopped with DPL-0039 because -masters takes master names. flow/padding.tcl now names the master.
+
+## 10. Trimmed level over mismatch
+
+### 10.1 Bench
+
+benches/trim_mismatch.py is the trim_mismatch command bench. It runs one mismatch sample at one corner, in up to three ngspice runs that all include the same header, so every run draws the sample's own mismatch from its seed. The runs are listed below.
+
+| Run | Corner | Circuit | Result |
+|---|---|---|---|
+| idle | tt | Whole macro, operating point with EN low, code 16, no load and no force | vbb_idle_v, VBB's level with EN low |
+| search | tt | Divider, selector, comparator and ctrl, with alsib_trim_sar through d_cosim | code_found |
+| tail | every | Whole macro from the settled operating point (steady deck), 0.9 us | level_v |
+
+The search follows the published procedure. VBB starts at vbb_idle_v through .ic, so the divider's taps start at their DC values for it. The force (v_force through r_force) is switched on at 1 ns, and the clock is placed so that the rising edge that samples start falls exactly t_force_wait after that step. The three numbers are read from spice/alsib_trim_procedure.spice. The clock buffer, the TRIM pins through 1 kOhm, reset and the d_cosim bridges are those of the trim bench, and the code is read from the TRIM pins 97 periods after the search starts. The sense path is the macro top with its pump left out (alsib_sense), which the bench derives from spice/alsib.spice in every run. The pump is left out because it is disabled while VBB is forced. Note that after regulation the disabled pump passed up to 5 uA into the force on the whole macro (Section 6), and almost none after a step of the force, which is the case here.
+
+The tail is the steady deck of the model bench (the model note, Section 4) with the sample's code on the pins, VBB released from -1.000 V at time 0, and the highest VBB taken from 0.1 to 0.9 us after EN. At tt the code is the one that the search has just found.
+
+ngspice draws the mismatch in the order in which it expands the instances. The search deck therefore keeps the whole macro's order (the clock buffer, then xdiv, xsel, xcomp and xctrl), and the pump comes last in the macro top, so the sense path draws the same values in both decks. The bench reads the threshold shift (delvto) of the comparator's input pair in the search and in the tail and fails where they differ. A scratch copy that placed one inverter ahead of the clock buffer drew 0.24 and 0.71 mV for seed 3, against 0.64 and -4.51 mV in the macro's order, so the check catches a change of order.
+
+### 10.2 Corners
+
+A run at a corner gets only that corner's header, and benches share no results, so a run at ss_m40_1v62 cannot read the code that its sample's search found at tt. The code that each seed's search finds at tt is therefore committed in benches/trim_mismatch_codes.txt, which `make trim-mismatch-codes` generates from the eight tt runs. At ss_m40_1v62 and ff_85_1v98 the bench runs only the tail, with the committed code of its seed, and so measures the trimmed level at the corner directly. This includes each sample's trip shift from tt to the corner, as well as the shift of the pump and the loop. It is cheaper than the sum of a level at tt and a trip shift from two offset runs, and it needs no assumption that the two add. At tt the bench prints code_change, the difference between the code found and the committed one, so a stale table fails at tt.
+
+The table holds only for the wait that it was found with. After any change to spice/alsib_trim_procedure.spice, `make trim-mismatch-codes` must be run again and the table committed.
+
+The rows on this bench are listed below. Each runs the eight fixed-seed samples (seeds 1 to 8).
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| trim_mismatch | level_v | -1.025 to -0.975 V | tt |
+| trim_mismatch_code | code_change | at most 0 | tt |
+| trim_mismatch_corners | level_v | -1.025 to -0.975 V | ss_m40_1v62, ff_85_1v98 |
+
+`make trim-mismatch-30` runs the same over 30 samples at every corner, with its own table of codes in build/. It is a recorded run and not part of CI.
+
+### 10.3 Results
+
+The figures below are from `make trim-mismatch-codes` (tt) and `signoff sim signoff/alsib.toml trim_mismatch --corner ss_m40_1v62,ff_85_1v98 -j 2 --out build/signoff/trim-mismatch-corners`, with t_force_wait = 0.7 us. The pump is the extracted core, and the sense path is schematic. VBB sat at +0.807 V with EN low in every sample, so the force stepped by 1.81 V, and VBB was at -0.99643 V when each search started.
+
+| Seed | Code | tt (V) | ss_m40_1v62 (V) | ff_85_1v98 (V) |
+|---|---|---|---|---|
+| 1 | 13 | -0.97750 | -0.97744 | -0.98153 |
+| 2 | 12 | -0.97701 | -0.97530 | -0.98326 |
+| 3 | 14 | -0.97162 | -0.97122 | -0.97291 |
+| 4 | 14 | -0.97696 | -0.97943 | -0.97704 |
+| 5 | 16 | -0.97216 | -0.96999 | -1.00330 |
+| 6 | 16 | -0.97160 | -0.97136 | -0.98024 |
+| 7 | 13 | -0.97363 | -0.97240 | -0.97618 |
+| 8 | 16 | -0.97636 | -0.97920 | -0.98453 |
+
+The rows trim_mismatch and trim_mismatch_corners are not met. Four samples lie above -0.975 V at tt and at ss_m40_1v62 (highest -0.96999 V), and one at ff_85_1v98 (-0.97291 V). The search found codes 12 to 16, and the levels lie high because the taps still lag after the step (Section 10.4). No sample lies below -1.025 V.
+
+The level moved from tt to the corners by -2.8 to +2.2 mV at ss_m40_1v62 and by -31.1 to -0.1 mV at ff_85_1v98. Seed 5 moved by -31.1 mV at ff_85_1v98, against at most -8.6 mV for the others. Its bursts in the tail came at -0.976 V at tt and at -1.006 V at ff_85_1v98. The threshold shifts of the comparator's input pair differed from their tt values by the same -13.63 mV at ss_m40_1v62 and +13.63 mV at ff_85_1v98 in every sample, so each corner ran the same eight samples.
+
+The CPU time of each part, from the bench's own figures (cpu_idle_s, cpu_search_s and cpu_tail_s), is listed below. The tails varied about twofold with the load of the machine.
+
+| Part | tt (s) | ss_m40_1v62 (s) | ff_85_1v98 (s) |
+|---|---|---|---|
+| idle | 0.8 to 1.5 | | |
+| search | 53 to 62 | | |
+| tail | 43 to 96 | 51 to 70 | 60 to 98 |
+| Whole sample, user time of the signoff run | 116 average | 67 average over both corners | |
+
+The tails' ripple reached 62.5 mV at ff_85_1v98 (seed 3, code 14). It is printed for information only, since the ripple row is judged on the pump bench at the committed code.
+
+The 24 runs took 15.5 CPU-minutes at tt and 18.0 at the two other corners together, 33.5 in all. The search grows by about 20 s of CPU for each microsecond of t_force_wait.
+
+### 10.4 Problems met
+
+Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, model note, Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
