@@ -29,7 +29,8 @@ rref  vref_src vref 100
 vclk  clk_src 0 pulse(0 {vdd} {t_clock} 100p 100p 9.9n 20n)
 xclk  clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
-* sense path with the pump left out
+* sense path: the macro top without its pump, which benches/trim_mismatch.py
+* writes as alsib_sense ahead of this deck
 xdut vdd 0 vref clk en trim4 trim3 trim2 trim1 trim0 vbb cmp alsib_sense
 
 * pump disabled

@@ -46,7 +46,7 @@ At each rising edge of CLK, DEC becomes 1 when VBB lies above the trip level, an
 
 ## 3. Parameters
 
-The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner, and the sign-off run of `make test` (build/signoff/alsib/spec/model) gave the same level errors to within 0.01 mV. In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
+The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner with the steady deck (Section 4), whose block runs are those of the earlier pump-deck bench and gave the same values. In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
 
 | Parameter | Unit | tt | ss_m40_1v62 | ff_85_1v98 | Source |
 |---|---|---|---|---|---|
@@ -98,9 +98,20 @@ The results below are from `signoff sim signoff/alsib.toml model --corner CORNER
 
 | Figure | tt model | tt transistors | ss_m40_1v62 model | ss_m40_1v62 transistors | ff_85_1v98 model | ff_85_1v98 transistors |
 |---|---|---|---|---|---|---|
-@@RESULTS@@
+| Level (V) | -0.99297 | -0.99189 | -0.99250 | -0.99129 | -0.99350 | -0.99851 |
+| level_error_mv | 1.08 | | 1.21 | | 5.01 | |
+| Level over the first microsecond (V) | | -0.99189 | | -0.99139 | | -0.99851 |
+| Level over the second microsecond (V) | | -0.99192 | | -0.99129 | | -0.99866 |
+| Drift from the first to the second microsecond (mV) | -0.48 | -0.03 | +0.07 | +0.11 | -0.29 | -0.15 |
+| Ripple (mV) | 29.9 | 30.6 | 19.3 | 20.3 | 41.7 | 42.3 |
+| Longest burst (periods) | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU time of the bench (s) | 410 | | 469 | | 463 | |
 
-@@DISCUSSION@@
+The rows model_level and steady_level are met at every corner. The level over the first and second microsecond agree within 0.15 mV on the transistors, so the start is settled. The steady level lies 7 to 10 mV above the pump bench's level at tt and ss_m40_1v62 (-1.0014 and -0.99826 V), which is the error that the taps still carry after a pump-down, and it matches the -0.9919 V of the trim bench after its settled release at tt. At ff_85_1v98 it lies 0.9 mV below the pump bench's -0.99765 V.
+
+The model's level lies 1.1 to 1.2 mV below the transistors' at tt and ss_m40_1v62, and 5.0 mV above them at ff_85_1v98. The trip in regulation was read from the transistors' waveform as the VBB at the decisions just before and just after each burst began. It lies about 1.2 mV (tt), 1.6 mV (ss_m40_1v62) and 7.1 mV (ff_85_1v98) below the offset deck's trip at code 16, which is taken with the pump idle. The model takes its offsets from the offset deck and so does not carry this shift, which is the larger part of its error at ff_85_1v98. The cause of the shift at the fast corner was not found. The model's ripple is now within 1.1 mV of the transistors' at every corner, where the pump-down run of the previous bench showed gaps of 2 to 10 mV. The model still moves its charge in steps, so it must not be used to judge the ripple row.
+
+The bench costs 6.8 to 7.8 CPU-minutes at a corner, against about 10 with the 4 us pump deck, and its whole-macro run is 2.2 us long.
 
 ## 5. Long runs
 
@@ -131,3 +142,4 @@ tests/faults/divider_lower_units_long.patch enters the eight lower units of the 
 - Icarus takes the parameter file from the current folder before the folders given with -I, so a stray copy there silently replaced the bench's values. The bench and the long runs therefore compile in the folder that holds their own file.
 - `force` and `before` are SystemVerilog keywords, which Icarus rejected as names.
 - A first version of the fault entered the lower units 263.40 um long. That put the trip near -1.107 V, outside the offset bench's ramp of -1.075 to -0.925 V, so the row failed for want of a decision and not on a value. The slip was made one digit (246.40 um), which the bench measures at -1039 mV.
+- A unit test of the settled start with DIVIDER_R_OHM at 1e15 Ohm read a rise of 19.05 mV in 100 ns where 20 mV was due. The exact solution of the node equation subtracts two numbers near LOAD_A x DIVIDER_R_OHM (2e10 V there) and loses about 1 uV a step. The test now uses 1e9 Ohm, and a parameter file should keep DIVIDER_R_OHM near the string's own MOhms.
