@@ -209,9 +209,9 @@ benches/trim_mismatch.py is the trim_mismatch command bench. It runs one mismatc
 | search | tt | Divider, selector, comparator and ctrl, with alsib_trim_sar through d_cosim | code_found |
 | tail | every | Whole macro from the settled operating point (steady deck), 0.9 us | level_v |
 
-The search follows the published procedure. VBB starts at vbb_idle_v through .ic, so the divider's taps start at their DC values for it. The force (v_force through r_force) is switched on at 1 ns, and the clock is placed so that the rising edge that samples start falls exactly t_force_wait after that step. The three numbers are read from spice/alsib_trim_procedure.spice. The clock buffer, the TRIM pins through 1 kOhm, reset and the d_cosim bridges are those of the trim bench, and the code is read from the TRIM pins 97 periods after the search starts. The sense path is the macro top with its pump left out (alsib_sense), which the bench derives from spice/alsib.spice in every run. The pump is left out because it is disabled while VBB is forced. Note that after regulation the disabled pump passed up to 5 uA into the force on the whole macro (Section 6), and almost none after a step of the force, which is the case here.
+The search follows the published procedure. VBB starts at vbb_idle_v through .ic, so the divider's taps start at their DC values for it. The force (v_force through r_force) is switched on at 1 ns, and the clock is placed so that the rising edge that samples start falls exactly t_force_wait after that step. The three numbers are read from spice/alsib_trim_procedure.spice. The clock buffer, the TRIM pins through 1 kOhm, reset and the d_cosim bridges are those of the trim bench, and the code is read from the TRIM pins 97 periods after the search starts. The sense path is the macro top with its pump left out (alsib_sense), which the bench derives from spice/alsib.spice in every run. The pump is left out because it is disabled while VBB is forced. Note that on the whole macro the disabled pump passed up to 5 uA into the force after regulation, and almost none after a step of the force from 0 V (Section 6), the case nearest to this one.
 
-The tail is the steady deck of the model bench (the model note, Section 4) with the sample's code on the pins, VBB released from -1.000 V at time 0, and the highest VBB taken from 0.1 to 0.9 us after EN. At tt the code is the one that the search has just found.
+The tail is the steady deck of the model bench (note "alsib_model: real-number model of the macro", Section 4) with the sample's code on the pins, VBB released from -1.000 V at time 0, and the highest VBB taken from 0.1 to 0.9 us after EN. At tt the code is the one that the search has just found.
 
 ngspice draws the mismatch in the order in which it expands the instances. The search deck therefore keeps the whole macro's order (the clock buffer, then xdiv, xsel, xcomp and xctrl), and the pump comes last in the macro top, so the sense path draws the same values in both decks. The bench reads the threshold shift (delvto) of the comparator's input pair in the search and in the tail and fails where they differ. A scratch copy that placed one inverter ahead of the clock buffer drew 0.24 and 0.71 mV for seed 3, against 0.64 and -4.51 mV in the macro's order, so the check catches a change of order.
 
@@ -265,4 +265,4 @@ The 24 runs took 15.5 CPU-minutes at tt and 18.0 at the two other corners togeth
 
 ### 10.4 Problems met
 
-Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, model note, Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
+Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, note "alsib_model: real-number model of the macro", Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (ALSIB design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
