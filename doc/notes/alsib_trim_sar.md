@@ -263,6 +263,20 @@ The tails' ripple reached 62.5 mV at ff_85_1v98 (seed 3, code 14). It is printed
 
 The 24 runs took 15.5 CPU-minutes at tt and 18.0 at the two other corners together, 33.5 in all. The search grows by about 20 s of CPU for each microsecond of t_force_wait.
 
+The 30-sample version was run once with `make trim-mismatch-30 MISMATCH_JOBS=2`, also with t_force_wait = 0.7 us, and took 119 CPU-minutes (61 minutes on two cores). Seeds 1 to 8 found the committed codes again (code_change = 0). The results are listed below.
+
+| Figure | tt | ss_m40_1v62 | ff_85_1v98 |
+|---|---|---|---|
+| Codes found | 12 to 18 | | |
+| Mean level (V) | -0.97505 | -0.97530 | -0.98245 |
+| Sigma of the level (mV) | 3.83 | 3.57 | 7.19 |
+| Least and most negative level (V) | -0.96208, -0.98123 | -0.96616, -0.98028 | -0.97077, -1.00330 |
+| Samples above -0.975 V | 15 | 11 | 5 |
+| Samples below -1.025 V | 0 | 0 | 0 |
+| Level moved from tt (mV) | | -5.8 to +4.9 | -31.1 to +4.8 |
+
+The ff_85_1v98 spread is twice that at tt. Seed 5 moved most there (-31.1 mV), and seed 15 next (-19.9 mV).
+
 ### 10.4 Problems met
 
 Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, note "alsib_model: real-number model of the macro", Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (ALSIB design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
