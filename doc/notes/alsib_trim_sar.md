@@ -277,6 +277,23 @@ The 30-sample version was run once with `make trim-mismatch-30 MISMATCH_JOBS=2`,
 
 The ff_85_1v98 spread is twice that at tt. Seed 5 moved most there (-31.1 mV), and seed 15 next (-19.9 mV).
 
+A scratch copy of the project, not kept, started VBB at -1.000 V in place of vbb_idle_v and waited 0.5 us, which stands for a wait long enough for the taps to settle. It ran `make trim-mismatch-codes` and the two other corners as above, with the same eight seeds. The results are listed below.
+
+| Seed | Code | tt (V) | ss_m40_1v62 (V) | ff_85_1v98 (V) |
+|---|---|---|---|---|
+| 1 | 15 | -0.99424 | -0.99425 | -1.00017 |
+| 2 | 14 | -0.99333 | -0.99197 | -0.99850 |
+| 3 | 16 | -0.99048 | -0.98795 | -0.99191 |
+| 4 | 16 | -0.99377 | -0.99672 | -0.99651 |
+| 5 | 19 | -0.99581 | -0.99432 | -1.02552 |
+| 6 | 19 | -0.99574 | -0.99517 | -0.99564 |
+| 7 | 16 | -0.99978 | -0.99603 | -1.00216 |
+| 8 | 18 | -0.99169 | -0.99490 | -1.00046 |
+
+Each search found a code two to three steps higher than with the 0.7 us wait, and every level lies within -1.000 V +/- 25 mV at tt and ss_m40_1v62. At ff_85_1v98 seed 5 lies at -1.02552 V, 0.5 mV below the limit, because its trip moves by about -30 mV from tt to that corner with either wait. The level budget carries +/-8 mV of drift over corners, which came from parts without mismatch, so this sample shows that the drift of a mismatched part can be several times larger (ALSIB design review, "Review of the built macro", RB-5). Its cause was not found.
+
 ### 10.4 Problems met
 
 Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, note "alsib_model: real-number model of the macro", Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (ALSIB design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
+
+Trimmed level below the limit at the fast corner. In the scratch copy with settled taps (Section 10.3), seed 5 regulated at -1.02552 V at ff_85_1v98 with the code 19 found at tt, where it lies at -0.99581 V. The same seed moved by -31.1 mV from tt to ff_85_1v98 with the 0.7 us wait as well, against at most -19.9 mV for the other 29 samples of the 30-sample run. The cause is a trip shift of this sample's comparator or divider at the fast corner, which was not located further. It is not fixed, and the row trim_mismatch_corners will miss by this sample once the wait is lengthened unless the shift is reduced.
