@@ -31,7 +31,7 @@ Between the edges VBB obeys
 
     (C_OUT_F + C_MACRO_F) dVBB/dt = LOAD_A + (VREF - VBB) / DIVIDER_R_OHM + (FORCE_V - VBB) / FORCE_OHM
 
-which is solved exactly every STEP_S and at every clock edge. A force that is connected from time 0 starts VBB at its settled level, as the tester's force holds VBB from the operating point.
+which is solved exactly every STEP_S and at every clock edge. VBB starts at VBB_START_V with no tap error, as a macro does after its taps have settled at that level. A force that is connected from time 0 starts VBB at its settled level instead, as the tester's force holds VBB from the operating point.
 
 The selected tap sits at
 
@@ -46,12 +46,13 @@ At each rising edge of CLK, DEC becomes 1 when VBB lies above the trip level, an
 
 ## 3. Parameters
 
-The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner, and the sign-off run of `make test` (build/signoff/alsib/spec/model) gave the same level errors to within 0.01 mV. In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
+The parameters and their values at each corner are listed below. The tt values are the model's defaults. They are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner with the steady deck (Section 4), whose block runs are those of the earlier pump-deck bench and gave the same values. In these runs the pump is the extracted core and the divider, selector, comparator and logic are schematics.
 
 | Parameter | Unit | tt | ss_m40_1v62 | ff_85_1v98 | Source |
 |---|---|---|---|---|---|
 | C_OUT_F | F | 100e-12 | 100e-12 | 100e-12 | Output capacitor of the pump bench |
 | C_MACRO_F | F | 7.07e-12 | 6.17e-12 | 7.92e-12 | Ramp of 10 mV in 20 ns on VBB with the pump idle, pump and divider attached |
+| VBB_START_V | V | -1.000 | -1.000 | -1.000 | v_start of the steady deck (the default is 0 V, a start from a discharged output) |
 | PUMP_C_EFF_F | F | 2.461e-12 | 2.003e-12 | 2.787e-12 | Least-squares line through the charge per edge at -0.5, -0.8 and -1.1 V |
 | PUMP_ETA | | 0.898 | 0.902 | 0.901 | Same line, open-circuit level over VDD |
 | DIVIDER_R_OHM | ohm | 1.649e6 | 1.261e6 | 1.716e6 | Idle current into the held VBB, which the pump's own leakage lowers |
@@ -80,20 +81,37 @@ The charge is linear in VBB within the fit over -0.5 to -1.1 V, and the VDD term
 
 ## 4. Model against the transistors
 
-The bench runs the whole-macro deck, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). The block runs take about 3 CPU-minutes at tt besides the whole-macro deck. It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs. benches/model.py runs the model with the pump bench's conditions (VBB from 0 V, 100 pF, 20 uA, the committed code 16, EN rising at 5 ns, 4 us) and the pump bench's deck on the whole macro at the same corner. Both are measured by the pump bench's own functions. The row model_level requires the two levels to agree within 8 mV at every corner.
+The bench runs the steady deck (benches/steady.sp) on the whole macro, three held-VBB runs of the pump, the offset deck at three codes and the settling run, at most three ngspice processes at once (the environment variable MODEL_JOBS sets fewer). It then writes the parameter file alsib_model_params.vh and compiles the model with its testbench (benches/model_tb.sv), which takes the run conditions as plusargs.
 
-The results are listed below. Run 1 is the same bench at tt before the tap's slow settling was modelled, a scratch run that the project does not keep.
+The steady deck starts the whole macro from its settled operating point. VBB is held at v_start = -1.000 V by .ic while the operating point is found and is released at time 0, so the divider's taps and the pump's nodes start at their DC values for that level. EN rises at 5 ns, the committed code is on the pins, and the load is 20 uA into 100 pF, as in the pump bench. The taps miss about 1% of a change of VBB at first (DIVIDER_LAG_RATIO), so a start within 30 mV of the trip leaves them within about 0.3 mV of their settled values, where a pump-down from 0 V leaves them 6 to 10 mV off for several microseconds. The model starts the same way, with VBB_START_V set to v_start and no tap error. The bench reads v_start and the window from the deck, so both always run alike.
+
+Both runs are measured by benches/steady_measure.py over 2 us that start 0.2 us after EN. The level is the highest VBB there, and the highest VBB over the window's first and second microsecond is printed as well. Their difference (transistor_drift_mv) shows whether the start was settled. The bench prints the levels, the ripple and the longest burst of both, and the block figures of Section 3. The rows that read it are listed below.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| model_level | level_error_mv, model against transistors | at most 8 mV | every corner |
+| steady_level | transistor_level_v | -1.025 to -0.975 V | every corner |
+
+The pump bench's level row reads VBB 2.5 to 4 us after a pump-down from 0 V and stays as it is. The steady level is the one that the switch sees once the taps have settled.
+
+The results below are from `signoff sim signoff/alsib.toml model --corner CORNER`, one run at each corner with MODEL_JOBS=1 at tt and 2 elsewhere. The pump is the extracted core, and the divider, selector, comparator and logic are schematics.
 
 | Figure | tt model | tt transistors | ss_m40_1v62 model | ss_m40_1v62 transistors | ff_85_1v98 model | ff_85_1v98 transistors |
 |---|---|---|---|---|---|---|
-| Level (V) | -1.0036 | -1.0014 | -1.0006 | -0.99826 | -1.0015 | -0.99765 |
-| level_error_mv | 2.22 | | 2.33 | | 3.89 | |
-| Ripple (mV) | 26.1 | 30.6 | 20.5 | 22.2 | 41.4 | 51.3 |
-| Pump-down to -0.900 V (us) | 0.405 | 0.409 | 0.595 | 0.638 | 0.305 | 0.308 |
+| Level (V) | -0.99297 | -0.99189 | -0.99250 | -0.99129 | -0.99350 | -0.99851 |
+| level_error_mv | 1.08 | | 1.21 | | 5.01 | |
+| Level over the first microsecond (V) | | -0.99189 | | -0.99139 | | -0.99851 |
+| Level over the second microsecond (V) | | -0.99192 | | -0.99129 | | -0.99866 |
+| Drift from the first to the second microsecond (mV) | -0.48 | -0.03 | +0.07 | +0.11 | -0.29 | -0.15 |
+| Ripple (mV) | 29.9 | 30.6 | 19.3 | 20.3 | 41.7 | 42.3 |
 | Longest burst (periods) | 1 | 1 | 1 | 1 | 1 | 1 |
-| Level, run 1 without settling (V) | -0.99326 | -1.0014 | | | | |
+| CPU time of the bench (s) | 410 | | 469 | | 463 | |
 
-The row model_level is met at every corner. The model's level lies 2 to 4 mV below the transistors', and its ripple is 2 to 10 mV lower. The model leaves out a short rise of VBB of about 2 mV at each rising GCLK edge on the transistors, and it moves its charge in steps. The gap in ripple is largest at the fast corner, so the model must not be used to judge the ripple row.
+The rows model_level and steady_level are met at every corner. The level over the first and second microsecond agree within 0.15 mV on the transistors, so the start is settled. The steady level lies 7 to 10 mV above the pump bench's level at tt and ss_m40_1v62 (-1.0014 and -0.99826 V), which is the error that the taps still carry after a pump-down, and it matches the -0.9919 V of the trim bench after its settled release at tt. At ff_85_1v98 it lies 0.9 mV below the pump bench's -0.99765 V.
+
+The model's level lies 1.1 to 1.2 mV below the transistors' at tt and ss_m40_1v62, and 5.0 mV above them at ff_85_1v98. The trip in regulation was read from the transistors' waveform as the VBB at the decisions just before and just after each burst began. It lies about 1.2 mV (tt), 1.6 mV (ss_m40_1v62) and 7.1 mV (ff_85_1v98) below the offset deck's trip at code 16, which is taken with the pump idle. The model takes its offsets from the offset deck and so does not carry this shift, which is the larger part of its error at ff_85_1v98. The cause of the shift at the fast corner was not found. The model's ripple is now within 1.1 mV of the transistors' at every corner, where the pump-down run of the previous bench showed gaps of 2 to 10 mV. The model still moves its charge in steps, so it must not be used to judge the ripple row.
+
+The bench costs 6.8 to 7.8 CPU-minutes at a corner, against about 10 with the 4 us pump deck, and its whole-macro run is 2.2 us long.
 
 ## 5. Long runs
 
@@ -124,3 +142,4 @@ tests/faults/divider_lower_units_long.patch enters the eight lower units of the 
 - Icarus takes the parameter file from the current folder before the folders given with -I, so a stray copy there silently replaced the bench's values. The bench and the long runs therefore compile in the folder that holds their own file.
 - `force` and `before` are SystemVerilog keywords, which Icarus rejected as names.
 - A first version of the fault entered the lower units 263.40 um long. That put the trip near -1.107 V, outside the offset bench's ramp of -1.075 to -0.925 V, so the row failed for want of a decision and not on a value. The slip was made one digit (246.40 um), which the bench measures at -1039 mV.
+- A unit test of the settled start with DIVIDER_R_OHM at 1e15 Ohm read a rise of 19.05 mV in 100 ns where 20 mV was due. The exact solution of the node equation subtracts two numbers near LOAD_A x DIVIDER_R_OHM (2e10 V there) and loses about 1 uV a step. The test now uses 1e9 Ohm, and a parameter file should keep DIVIDER_R_OHM near the string's own MOhms.
