@@ -71,6 +71,32 @@ class Divider(unittest.TestCase):
         self.assertNotIn("step_ratio", found)
 
 
+class DividerSettling(unittest.TestCase):
+
+    # tap error in mV at 1 us after the step, as mV of level (6/11 of VBB)
+    LEVEL = 11 / 6
+
+    def test_force_high_reference_low(self):
+        found = figures("divider_settle_known.sp")
+        # read at 1.0 us, not 1.009 us, it would give 5 and 3 mV of tap
+        self.assertAlmostEqual(found["settle_vbb_mv"], 1.2 * self.LEVEL, delta=0.01)
+        self.assertAlmostEqual(found["settle_vref_mv"], 0.6 * self.LEVEL, delta=0.01)
+
+    def test_force_low_reference_high(self):
+        found = figures("divider_settle_swapped.sp")
+        self.assertAlmostEqual(found["settle_vbb_mv"], 0.6 * self.LEVEL, delta=0.01)
+        self.assertAlmostEqual(found["settle_vref_mv"], 1.2 * self.LEVEL, delta=0.01)
+
+    def test_force_that_never_stepped_gives_no_figure(self):
+        found = figures("divider_settle_no_step.sp")
+        self.assertNotIn("settle_vbb_mv", found)
+        self.assertAlmostEqual(found["settle_vref_mv"], 0.6 * self.LEVEL, delta=0.01)
+
+    def test_missing_reference_gives_no_figure(self):
+        found = figures("divider_settle_no_reference.sp")
+        self.assertNotIn("settle_vref_mv", found)
+
+
 class Power(unittest.TestCase):
 
     def test_power_in_the_window(self):
@@ -85,6 +111,7 @@ class Trim(unittest.TestCase):
         found = figures("trim_code21.sp")
         self.assertEqual(found["code"], 21)
         self.assertAlmostEqual(found["level_v"], -0.990, delta=1e-4)
+        self.assertAlmostEqual(found["vbb_start_v"], 0.12, delta=1e-4)
 
     def test_higher_peak_first(self):
         found = figures("trim_code10.sp")

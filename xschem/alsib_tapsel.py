@@ -93,6 +93,8 @@ def tapsel():
     divider.string(sheet, "R", "VSS", "VSS", lambda k: f"RT{k}", "RS", 40, 1800)
     sheet.mim("C1", f"RT{divider.MIDDLE_TAP}", "VSS", divider.CAP_SIDE, divider.UPPER_COPIES, 1000, 1800)
     sheet.mim("C2", f"RT{divider.MIDDLE_TAP}", "VSS", divider.CAP_SIDE, divider.LOWER_COPIES, 1100, 1800)
+    sheet.mim("C3", f"RT{divider.MIDDLE_TAP}", "VSS", divider.TRIM_SIDE, 1, 1200, 1800)
+    divider.compensation(sheet, "CK", "RS", "VSS", 1000, 2000)
 
     # wire loads
     sheet.text("estimated wire loads of the tree nodes and replica taps, as on the real side", 0, 2500)
