@@ -1,23 +1,29 @@
 ALSIB trim bench
 * ----------------------------------------------------------------------------
-* trim.sp    Tester's trim search and release on the whole macro
+* trim.sp    Tester's trim procedure and release on the whole macro
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/alsib.spice
+.include $ROOT/spice/alsib_trim_procedure.spice
 
 * ============================================================================
 * Procedure
 * ============================================================================
-* Rising clock edges fall at 10 ns + k x 20 ns. Start is sampled at 770 ns,
-* so the search is done by 2.37 us, or by 2.69 us when it has to check
-* code 0, and the release follows at 2.815 us.
+* The run starts from the operating point of the macro with EN low, the load
+* off and no force. The force closes at t_step, and start rises exactly
+* t_force_wait later. A search takes at most 96 periods (1.92 us) from the
+* edge that samples start, so EN rises 2.0 us after start.
 
+.param t_step    = 1n
+.param t_wait    = {t_force_wait}
 .param t_reset   = 100n
-.param t_start   = 760n
-.param t_enable  = 2.815u
-.param t_load    = 2.820u
-.param t_release = 2.825u
-.param t_read    = 2.800u
+.param t_start   = {t_step + t_wait}
+.param t_read    = {t_start + 1.98u}
+.param t_enable  = {t_start + 2.0u}
+.param t_load    = {t_enable + 5n}
+.param t_release = {t_enable + 10n}
+.param t_window  = {t_release + 0.5u}
+.param t_stop    = {t_window + 1.5u}
 
 * supplies
 vsup  vdd_src 0 {vdd}
@@ -33,15 +39,11 @@ xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 0.5n} {vdd})
 ren en_src en 1k
 
-* force of -1.000 V through 1 kOhm
-* The force is on from the operating point, as on a tester that holds it
-* for at least 15 us. A 1 V step leaves the divider's taps about 5 mV off
-* after 1 us, decaying over some 5 us, so a search that starts 0.7 us
-* after the step finds a code that is too low.
-vforce force 0 -1.000
-rforce force force_switch 1k
-sforce force_switch vbb release 0 bench_switch
-vrel   release 0 pwl(0 1 {t_release} 1 {t_release + 1n} 0)
+* tester's force through its relay, open at the operating point
+vforce force 0 {v_force}
+rforce force force_switch {r_force}
+sforce force_switch vbb relay 0 bench_switch
+vrelay relay 0 pwl(0 0 {t_step} 0 {t_step + 1n} 1 {t_release} 1 {t_release + 1n} 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * output capacitor, and the 20 uA load switched on at release
@@ -90,10 +92,13 @@ rt0 t0_src trim0 1k
 * Run and figures
 * ============================================================================
 
-.tran 0.1n 5u
+.tran 0.1n {t_stop}
 
 .save v(vbb) v(code) v(pins)
 
 .include $ROOT/benches/trim_measure.inc
+
+* wait as simulated, so a changed procedure shows in the figures
+.meas tran force_wait_us param='(t_start - t_step)*1e6'
 
 .end

@@ -297,6 +297,43 @@ class Curves(unittest.TestCase):
 
 
 
+class TrimProcedure(unittest.TestCase):
+
+    def test_known_answer(self):
+        found = generate.read_procedure(CASES / "trim_procedure_known.spice")
+        self.assertAlmostEqual(found["v_force"], -0.995)
+        self.assertAlmostEqual(found["r_force"], 2000.0)
+        self.assertAlmostEqual(found["t_force_wait"], 1.3e-6)
+
+    def test_published_wait_is_the_one_in_the_file(self):
+        text = "\n".join(generate.conditions_lines([], generate.read_procedure(CASES / "trim_procedure_known.spice"),
+                                                     -0.0123))
+        self.assertIn("-0.995 V through 2 kOhm", text)
+        self.assertIn("no sooner than 1.3 us after", text)
+        self.assertIn("rests at -0.012 V", text)
+        self.assertNotIn("0.7 us", text)
+
+    def test_committed_procedure_reads(self):
+        wait = generate.read_procedure(ROOT / generate.PROCEDURE)["t_force_wait"]
+        text = "\n".join(generate.conditions_lines([], generate.read_procedure(ROOT / generate.PROCEDURE), 0.0))
+        self.assertIn(f"no sooner than {wait * 1e6:g} us after", text)
+
+    def test_garbled_wait_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_procedure(CASES / "trim_procedure_garbled.spice")
+
+    def test_missing_wait_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_procedure(CASES / "trim_procedure_no_wait.spice")
+
+    def test_start_level_from_the_trim_log(self):
+        self.assertAlmostEqual(generate.read_start_level(RUN), 0.0123456)
+
+    def test_run_without_the_trim_log_fails(self):
+        with self.assertRaises(DatasheetError):
+            generate.read_start_level(CASES / "no_such_run")
+
+
 class CiWallTime(unittest.TestCase):
 
     def test_known_answer(self):

@@ -24,6 +24,10 @@ SPECTRUM_LOADS = [0, 20, 40]
 SPECTRUM_BINS  = 400
 
 
+PROCEDURE = "spice/alsib_trim_procedure.spice"
+SCALES    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -106,6 +110,52 @@ def read_specs(config, root):
         if "name" not in spec or "figure" not in spec or "about" not in spec:
             raise DatasheetError(f"{config}: a [[spec]] lacks its name, figure or about")
     return specs
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (0.7u, 1k, -1.000)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def read_procedure(path):
+    """Force, its resistance and the wait before the search, from the tester's procedure file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match and match.group(1).lower() in ("v_force", "r_force", "t_force_wait"):
+            try:
+                found[match.group(1).lower()] = spice_number(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group(1)} '{match.group(2)}' is not a number") from None
+    missing = [name for name in ("v_force", "r_force", "t_force_wait") if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} sets no {', '.join(missing)}")
+    if found["t_force_wait"] <= 0 or found["r_force"] <= 0:
+        raise DatasheetError(f"{path}: the wait and the force's resistance must be positive")
+    return found
+
+
+def read_start_level(run):
+    """VBB with EN low and no force, as the trim bench printed it at the typical corner."""
+    log = Path(run) / "spec" / "trim" / TYPICAL / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"cannot read {log}: {error.strerror}") from None
+    match = re.search(r"^vbb_start_v\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{log} holds no vbb_start_v")
+    try:
+        return spice_number(match.group(1))
+    except ValueError:
+        raise DatasheetError(f"{log}: vbb_start_v '{match.group(1)}' is not a number") from None
 
 
 def read_report(path):
@@ -434,7 +484,7 @@ def pin_lines():
         table(["Pin", "Direction", "Range", "Function"], PINS) + [""]
 
 
-def conditions_lines(rows):
+def conditions_lines(rows, procedure, start_level):
     committed = next((row["typical"] for row in rows if row["name"] == "trim_committed"), None)
     code = "" if committed is None else f" The code committed to the TRIM pins in this run is {committed:.0f}."
     return [
@@ -451,8 +501,10 @@ def conditions_lines(rows):
         "",
         "The level is trimmed once in production at 27 C with the steps below.",
         "",
-        "1. The 20 uA load is switched off and EN is held low.",
-        "2. VBB is forced to -1.000 V through 1 kOhm, and the tester waits at least 0.7 us.",
+        "1. The 20 uA load is switched off and EN is held low. VBB then rests at"
+        f" {start_level:+.3f} V at typical, set by the divider current and the disabled pump.",
+        f"2. VBB is forced to {procedure['v_force']:.3f} V through {procedure['r_force'] / 1e3:g} kOhm, and the"
+        f" search starts no sooner than {procedure['t_force_wait'] * 1e6:g} us after the force is applied.",
         "3. The successive-approximation search sets each TRIM bit from the MSB down and reads CMP at least"
         " 16 CLK cycles after each change of code. It keeps a bit where CMP is 0 and clears it where CMP is 1.",
         "4. One code is added to the result (held at 31), and that code is committed to the TRIM pins.",
@@ -682,7 +734,9 @@ def main(argv=None):
         layout_link = os.path.relpath(arguments.layout_image, Path(arguments.output).parent)
 
         lines = heading_lines(arguments.alsib, arguments.pump, alsib_report, pump_report)
-        lines += description_lines() + pin_lines() + conditions_lines(rows)
+        procedure = read_procedure(Path(arguments.root) / PROCEDURE)
+        start_level = read_start_level(arguments.alsib)
+        lines += description_lines() + pin_lines() + conditions_lines(rows, procedure, start_level)
         lines += characteristics_lines(rows, pump_rows, arguments.alsib, arguments.pump)
         lines += curves_lines(figures, missing)
         lines += layout_lines(pump_report, size, layout_link)

@@ -5,6 +5,8 @@ Known-answer deck for the trim measure, code 10
 
 .param vdd = 1.8
 .param t_read = 2.8u
+.param t_window = 3.5u
+.param t_stop = 5u
 
 * pins set to 01010
 vt4 trim4 0 0

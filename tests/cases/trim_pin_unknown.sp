@@ -5,6 +5,8 @@ Trim measure with a pin between the rails at the read
 
 .param vdd = 1.8
 .param t_read = 2.8u
+.param t_window = 3.5u
+.param t_stop = 5u
 
 vt4 trim4 0 1.8
 vt3 trim3 0 0

@@ -13,3 +13,5 @@ The figures below are from `signoff sim` of the divider bench at the three corne
 | step_ratio | 0.5472 | 0.5440 | 0.5490 | 0.5396 to 0.5505 |
 
 The capacitance that C3 cancels is mostly the selector's switches and the estimated wires, which do not follow the MIM corners, so the VBB error spreads by 2.8 mV of tap between ss_m40_1v62 and ff_85_1v98, wider than the 2.2 mV that the row allows from end to end. No size of C3 meets it at all three corners. The VREF error is the same capacitance seen from the other end of the string and cannot be cancelled while the VBB error is, so it is missed by a factor of 20 at every corner. With this design the worst figures are 2.73 mV for settle_vbb_mv (ff_85_1v98) and 42.21 mV for settle_vref_mv (ss_m40_1v62). Attempt 2 reached 24.42 mV for settle_vref_mv, at the cost of the step row at ff_85_1v98.
+
+With the VBB tail cancelled, the VREF tail is no longer offset by it at power-up. The start-up bench at tt (`signoff sim signoff/alsib.toml startup --corner tt --samples 0`, extracted core, code 16) gave a highest VBB of -0.9586 V from 2.5 to 4 us after the ramp, against -0.9824 V before and the row startup_level's -0.975 V.
