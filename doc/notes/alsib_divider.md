@@ -48,7 +48,7 @@ The string is 1.458 MOhm. Its current is worst at res low and -40 C, because the
 
 benches/divider.sp holds five copies of the divider, the selector at code 16 and the comparator with a running 50 MHz clock, each loaded as in the macro top and each with its own clock and code buffers. One copy holds VBB at -1.02 V through 100 Ohm and steps it by -45 mV in 1 ns at 200 ns. step_ratio is the step of T[16] over that of VBB, read just before the comparator's evaluations 9 ns and 309 ns after the step, whichever lies further from 6/11. A second copy has VBB forced from 0 V to -1.000 V through 1 kOhm into 100 pF, as the trim procedure does, and a third steps VREF from 0 V to 1.2 V through 100 Ohm with VBB at 0 V. Each of these is compared with a copy held at its final state, and the difference of T[16] 1 us after the step is given in mV of level (divided by 6/11) as settle_vbb_mv and settle_vref_mv.
 
-The figures below are from the schematic, from `signoff sim signoff/alsib.toml divider --corner tt,ss_m40_1v62,ff_85_1v98 -j 2 --out build/signoff/divider`. The limits are at most 2 uA for the current (1.95 uA in the budget, at ss_m40_1v62), 0.5396 to 0.5505 for step_ratio, and at most 2 mV for each settling figure.
+The figures below are from the schematic, from `signoff sim` of the divider bench at tt, ss_m40_1v62 and ff_85_1v98 with `-j 1`, through a copy of signoff/alsib.toml that pointed at netlists equal to the committed ones but for their header line. The limits are at most 2 uA for the current (1.95 uA in the budget, at ss_m40_1v62), 0.5396 to 0.5505 for step_ratio, and at most 2 mV for each settling figure.
 
 The figures at each corner are listed below, before and after the body compensation and C3. Before is the design with 19:15 squares alone, run through the same bench with a copy of the configuration that pointed at its netlists.
 
@@ -63,7 +63,9 @@ The figures at each corner are listed below, before and after the body compensat
 
 The design before the change missed the step row at every corner once the whole selector and the comparator loaded the taps, which the former bench (one level of switches) did not show. The settling of VBB is now met at tt only, and the settling of VREF is missed at every corner (Section 5). One run of the bench took 144 to 160 s of ngspice analysis time per corner.
 
-The compensation holds at T[16] alone. Away from it, a tap lags a rising VBB while the body capacitance of the tap steps charges. In an offset run at tt with code 0 and the comparator removed, where VBB rises at 0.1 mV/ns, T[0] lay 1.0 to 1.6 mV below its DC value, which puts the trip of code 0 about 2 mV of level later than that of code 16 (Section 4 of the selector's note). That run was made before the body compensation was added and was not repeated.
+The untrimmed level at code 16 was run again on the changed divider with `signoff sim signoff/alsib.toml offset --corner tt,ss_m40_1v62,ff_85_1v98 --samples 0 -j 1 --out build/signoff/offset`, on the schematic. It gave -999.01 mV at tt, -998.53 mV at ss_m40_1v62 and -999.41 mV at ff_85_1v98, against -999.0, -998.5 and -999.4 mV before, so the capacitors do not move the trip. SIGMA_RESULT
+
+The speed-up capacitors sit on T[16] alone. Away from it, a tap lags a rising VBB while the body capacitance of the tap steps charges. In an offset run at tt with code 0 and the comparator removed, where VBB rises at 0.1 mV/ns, T[0] lay 1.0 to 1.6 mV below its DC value, which puts the trip of code 0 about 2 mV of level later than that of code 16 (Section 4 of the selector's note). That run was made before the body compensation was added and was not repeated.
 
 ## 5. Settling of the taps
 
@@ -89,15 +91,17 @@ The three attempts are listed below. Each is recorded in doc/records (divider_se
 
 Attempt 3 is kept. It meets the step row at every corner and settles a VBB step within 2.8 mV of level at every corner, against 12 to 15 mV before, which is what the trim force and the pump-down need. The VREF error grew from about 26 to 42 mV, because the charge that the VBB side no longer leaves on the tap now falls to a step of VREF. The row divider_settle_vref and the ss_m40_1v62 and ff_85_1v98 corners of divider_settle_vbb remain unmet.
 
+The price is paid at power-up. There VREF and VDD ramp and the pump then pulls VBB down, so the tap sees both steps. Before the change the two tails cancelled in part (+7.5 mV of tap after the force against -14.4 mV after the VREF step at tt), and the start-up bench's highest VBB 2.5 to 4 us after the ramp read -0.9824 V at tt in the sign-off run. With the VBB tail gone, `signoff sim signoff/alsib.toml startup --corner tt --samples 0` gave -0.9586 V with code 16 on the pins, outside the row startup_level (-1.025 to -0.975 V). The level in that window is still settling from the VREF step, and it reaches the trimmed level only after several time constants. Code 17, which the trim search now finds, lowers it by one step (about 7.8 mV), which is not enough, and the start-up bench was not run with it. Only a smaller capacitance from the taps to fixed nodes (a selector that loads the taps less) can settle both steps.
+
 ## 6. Failures met
 
 Speed-up capacitors sized as a lumped divider. The first cut set the two capacitors (4.3 pF together) with the string's body capacitance lumped at T[16]. In a direct ngspice run of the divider alone at tt, a 45 mV step on VBB moved T[16] by 0.567 of it after 1.5 ns, which sagged to 0.514 at 200 ns and then crept back over microseconds. The body capacitance is distributed along the string, so it takes its charge from T[16] over about 100 ns rather than at once. The capacitors were made three times larger, so that this charge moves T[16] less, and the VBB side was given the extra charge in the ratio 19:15. The step now stays within 1% of 6/11 from 10 ns on.
 
-Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. With the resistor bodies on VSS, the body capacitance of the string returned to the substrate, so a ramp of VREF reached T[16] as 15/34 of it (0.441) instead of the 5/11 (0.4545) of the resistive division. The error then decayed with the 4.9 us time constant above. In the former target `make startup-settling` at tt on the schematic, the highest VBB was -0.967 V from 4 to 6 us and -0.986 V from 10 to 12 us after the ramp started, outside the band of -1.000 V +/- 25 mV. The bodies were moved onto an n-well tied to VREF. A step of VREF and VBB together then charges no body capacitance, and a step of VREF alone reaches T[16] as 5/11 of it, the complement of the 6/11 that the speed-up capacitors set for VBB. In a scratch run of the divider alone at tt, whose deck is not kept, a VREF step reached T[16] as 0.4458 of it at 300 ns. The own row startup_level now holds the highest VBB from 2.5 to 4 us after the ramp starts within the band at every corner. In the sign-off run of `make test` it reads -0.9824 V at tt, -0.9844 V at ss_m40_1v62 and -0.9898 V at ff_85_1v98, with the pump as its extracted core. The settling target was dropped.
+Slow settling after power-up. The start-up bench ramps VDD and VREF from 0 V over 1 us with EN high. With the resistor bodies on VSS, the body capacitance of the string returned to the substrate, so a ramp of VREF reached T[16] as 15/34 of it (0.441) instead of the 5/11 (0.4545) of the resistive division. The error then decayed with the 4.9 us time constant above. In the former target `make startup-settling` at tt on the schematic, the highest VBB was -0.967 V from 4 to 6 us and -0.986 V from 10 to 12 us after the ramp started, outside the band of -1.000 V +/- 25 mV. The bodies were moved onto an n-well tied to VREF. A step of VREF and VBB together then charges no body capacitance, and a step of VREF alone reaches T[16] as 5/11 of it, the complement of the 6/11 that the speed-up capacitors set for VBB. In a scratch run of the divider alone at tt, whose deck is not kept, a VREF step reached T[16] as 0.4458 of it at 300 ns. The own row startup_level then held the highest VBB from 2.5 to 4 us after the ramp starts within the band at every corner, until the body compensation of Section 5. In the sign-off run of `make test` before that change it read -0.9824 V at tt, -0.9844 V at ss_m40_1v62 and -0.9898 V at ff_85_1v98, with the pump as its extracted core. The settling target was dropped.
 
 Bench loaded with one level of switches. The former divider bench loaded each tap with a single level-1 switch and no comparator, and gave step_ratio 0.5431 at tt. With the whole selector, its wire loads and the comparator on the taps, as the macro has them, the same design gave 0.5371 at tt and 0.5336 at ff_85_1v98 in `signoff sim` of the present divider bench (through a copy of the configuration that pointed at the former netlists), so the step row had been met only on a lighter load than the macro's. The bench now holds the whole sense path, and C3 carries the charge of that load.
 
-Body capacitance doubled in scratch runs. The compensation capacitors of attempt 1 were sized in copies of the bench run directly in ngspice without the project's .spiceinit. There ngspice drops the m = 0.5 on the kit's two end capacitors of each res_high_po, and an AC run of one 288.52 um unit read 61.5 fF of body, against 30.8 fF under the .spiceinit (ngbehavior=hsa) that every signoff run uses. The capacitors came out twice too large and overshot by 7 to 9 mV of tap in the sign-off bench. Every scratch run since has used the project's .spiceinit.
+Body capacitance doubled in scratch runs. The compensation capacitors of attempt 1 were sized in copies of the bench run directly in ngspice without the project's .spiceinit. There ngspice does not apply the m = 0.5 on the kit's two end capacitors of each res_high_po, and an AC run of one 288.52 um unit read 61.5 fF of body, against 30.8 fF under the .spiceinit (ngbehavior=hsa) that every signoff run uses. The capacitors came out twice too large and overshot by 7 to 9 mV of tap in the sign-off bench. Every scratch run since has used the project's .spiceinit.
 
 Read in the wrong half period. The first reads of the burst copy fell 1 ns before and 1 ns after a clock edge. Tap 16 sat 1.29 mV higher at 199 ns, while the comparator evaluates, than at 189 ns, while it is in reset (tt), because the input pair takes its gate charge from the tap through the tree. The design of attempt 2 then read a step of 0.574 at tt, against 0.5436 with both reads in reset. Every read now falls 1 ns before a rising edge.
 

@@ -80,21 +80,23 @@ The sar bench (Section 5.3) runs this testbench as well, with +summary_only so t
 
 ### 5.2 Trim bench
 
-benches/trim.sp runs the tester's procedure on the whole macro at schematic level, with alsib_trim_sar inside ngspice through d_cosim (Icarus, build/rtl/alsib_trim_sar.vvp). CLK reaches the macro through an hd clkbuf_2 from a source with 100 ps edges. Each TRIM pin is driven through 1 kOhm by a bridge with 0.5 ns edges, and CMP drives an hd inv_1 as the search's own input would. The bridges switch at VDD/2 with 10 ps delay, and the search's outputs follow the clock by 300 ps. The sequence is listed below. Rising clock edges lie at 10 ns + k x 20 ns.
+benches/trim.sp runs the tester's procedure on the whole macro, with alsib_trim_sar inside ngspice through d_cosim (Icarus, build/rtl/alsib_trim_sar.vvp). CLK reaches the macro through an hd clkbuf_2 from a source with 100 ps edges. Each TRIM pin is driven through 1 kOhm by a bridge with 0.5 ns edges, and CMP drives an hd inv_1 as the search's own input would. The bridges switch at VDD/2 with 10 ps delay, and the search's outputs follow the clock by 300 ps.
+
+The force, its series resistance and the wait from the step of the force to the start of the search are set once, in spice/alsib_trim_procedure.spice (v_force, r_force and t_force_wait). The trim bench includes that file, and so does the datasheet generator, which publishes the same wait. The run starts from the operating point of the whole macro with EN low, the load off and the tester's relay open, so VBB starts from the level that the disabled macro takes by itself. The relay closes at 1 ns. The sequence is listed below, with the wait as published.
 
 | Time | Event |
 |---|---|
-| 0 | VBB forced to -1.000 V through 1 kOhm into 100 pF from the operating point, with EN low and the load off |
+| 0 | Operating point: EN low, load off, relay open |
+| 1 ns | Relay closes, VBB forced to v_force through r_force into 100 pF |
 | 2 to 100 ns | Reset |
-| 760 ns | Start raised, sampled at 770 ns |
-| 2.37 us | Search done (2.69 us when code 0 is checked) |
-| 2.800 us | Code read from the TRIM pins |
-| 2.815 us | EN raised, 5 ns after a rising edge |
-| 2.820 us | 20 uA load ramped on over 10 ns |
-| 2.825 us | Force released |
-| 3.5 to 5.0 us | level_v, the highest VBB |
+| 1 ns + t_force_wait | Start raised, sampled at the next rising clock edge |
+| start + 1.98 us | Code read from the TRIM pins |
+| start + 2.00 us | EN raised |
+| start + 2.005 us | 20 uA load ramped on over 10 ns |
+| start + 2.01 us | Relay opens |
+| 0.5 to 2.0 us after the release | level_v, the highest VBB |
 
-The bench prints code and level_v.
+The bench prints vbb_start_v (VBB at the operating point), code and level_v. A search takes at most 96 periods (1.92 us) from the edge that samples start, so the code is read after every search has ended. With t_force_wait at 0.7 us the run is 4.71 us long.
 
 ### 5.3 Bench around the model
 
@@ -126,7 +128,7 @@ The reset values of Section 3 are checked in each case as well. A copy of the lo
 
 ### 5.5 Routed netlist
 
-`make sar-gates` runs the reset test and the bench around the model on the routed netlist of `make flow` (6_final.v in build/flow), with the kit's functional cell models and 0.1 ns unit delays. It is a recorded run outside CI. On the netlist of the run by hand in build/flow, which gave the same figures as Section 8, the reset test gave reset_unknowns = 0 and failures = 0, and the bench around the model gave failures = 0 and codes_found = 32, so the gates raise no unknown from a cmp left unknown in IDLE either.
+`make sar-gates` runs the reset test and the bench around the model on the routed netlist of `make flow` (6_final.v in build/flow), with the kit's functional cell models and 0.1 ns unit delays. It is a recorded run outside CI. On the netlist of the run by hand in build/flow, which gave the same figures as Section 9, the reset test gave reset_unknowns = 0 and failures = 0, and the bench around the model gave failures = 0 and codes_found = 32, so the gates raise no unknown from a cmp left unknown in IDLE either.
 
 ### 5.6 Planted fault
 
@@ -134,26 +136,45 @@ tests/faults/trim_sar_no_increment.patch drops the final increment, so a search 
 
 ## 6. Results
 
-The figures below are from the schematic at tt, 1.8 V and 27 C, without mismatch, from `signoff sim signoff/alsib.toml trim --corner tt --out build/signoff/trim`. `make trim CORNER=tt SEED=7` gave the same figures. The run took 184 s of CPU in ngspice.
+The figures below are from the trim bench of Section 5.2 at tt, 1.8 V and 27 C, without mismatch, from `signoff sim signoff/alsib.toml trim --corner tt --samples 0 --out build/signoff/trim_new`, with the pump as its extracted core and the other blocks as schematics. The column before is the divider before its body compensation (divider note, Section 5), run through the same bench with a copy of the configuration that pointed at its netlists.
 
-| Figure | Value | Limit |
-|---|---|---|
-| code | 16 | 0 to 31 |
-| level_v | -0.99331 V | -1.025 to -0.975 V |
-
-A copy of the same deck that also saved the tap, CMP and GCLK showed the search below. The trips of codes 8, 12, 14 and 15 lie at or above the forced level and that of code 16 below it, so the search ended on 15 and added one.
-
-| Code read | Tap less replica at the decision | CMP | Bit |
+| Figure | Before | After | Limit |
 |---|---|---|---|
-| 16 | +3.35 mV | 1 | 4 cleared |
-| 8 | -24.08 mV | 0 | 3 kept |
-| 12 | -11.89 mV | 0 | 2 kept |
-| 14 | -4.91 mV | 0 | 1 kept |
-| 15 | -1.00 mV | 0 | 0 kept |
+| vbb_start_v | +0.807 V | +0.807 V | |
+| force_wait_us | 0.7 | 0.7 | |
+| code | 14 | 17 | 0 to 31 |
+| level_v | -0.98722 V | -0.99877 V | -1.025 to -0.975 V |
+| Distance from -0.975 V and from -1.025 V | 12.2 and 37.8 mV | 23.8 and 26.2 mV | |
+| ngspice analysis time | 344 s | 432 s | |
 
-Note that VBB sat at -0.9935 V during the search, so the force error was +6.5 mV against the +1.6 mV of the level budget. A 1.2 us copy that also saved the current of VREF found 1.5 uA through the divider, so the other 5.0 uA into the force came from the disabled pump, the only other path to VBB. The code found therefore trims to a level about 5 mV above the one budgeted. This current depends on the pump's history. With the force stepped from 0 V (Section 7), VBB sat at -0.9983 to -0.9991 V during the search and the pump passed almost none. In the same copy, the macro regulated from the release on, with 13 bursts and 29.8 mV of ripple between 3.5 and 5.0 us.
+With EN low and no force, the divider current lifts VBB to +0.807 V, so the force moves VBB by 1.81 V. Before the change the taps still sat high when the search read them, and the search ended two codes low, as the review of the built macro found. After it, the search ends on code 17, one code above the code 16 found by the former bench, which applied the force from the operating point. The trip of code 16 lies within 1 mV of the forced level at tt (the offset bench puts it at -0.99901 V, and the divider current holds VBB about 1.5 mV above the force), so either code is a correct outcome, and the bench now finds 17. The committed code in spice/alsib_trim_code.spice was changed to 17 to follow the search.
 
-## 7. Implementation
+## 7. Tap settling
+
+The wait is the time from the step of the force to the raising of start. It must cover VBB itself (1 kOhm into the 100 pF load and the macro's own 7 pF, about 0.11 us) and the divider's taps. Before the divider's body compensation, the taps carried 12 to 15 mV of level error 1 us after a 1 V force, which decayed over about 5 us. The divider now settles a VBB step within 2.8 mV of level at every corner 1 us after it (divider note, Section 4), so the published wait of 0.7 us was kept.
+
+The shorter wait was run with `--at t_force_wait=0.3u` on the same bench at tt. The margin is the trimmed level's distance from -0.975 V and from -1.025 V, the nearer of which sets the margin. The eight samples are those of the trim_mismatch row (fixed seeds), run with `signoff sim signoff/alsib.toml trim --corner tt --samples 8 -j 2 --out build/signoff/trim_samples`.
+
+The figures at both waits are listed below, with the pump as its extracted core and the other blocks as schematics.
+
+| Run | Wait | code | level_v | Distance from -0.975 V and -1.025 V | Analysis time |
+|---|---|---|---|---|---|
+| tt, no mismatch | 0.7 us | 17 | -0.99877 V | 23.8 and 26.2 mV | 432 to 443 s |
+| tt, no mismatch | 0.3 us | 16 | -0.99070 V | 15.7 and 34.3 mV | 440 s |
+| Sample 1 | 0.7 us | 17 | -0.99386 V | 18.9 and 31.1 mV | 410 s |
+| Sample 2 | 0.7 us | 17 | -0.99598 V | 21.0 and 29.0 mV | 442 s |
+| Sample 3 | 0.7 us | 16 | -0.99867 V | 23.7 and 26.3 mV | 436 s |
+| Sample 4 | 0.7 us | 16 | -0.99260 V | 17.6 and 32.4 mV | 450 s |
+| Sample 5 | 0.7 us | 18 | -0.99433 V | 19.3 and 30.7 mV | 460 s |
+| Sample 6 | 0.7 us | 19 | -0.99601 V | 21.0 and 29.0 mV | 423 s |
+| Sample 7 | 0.7 us | 17 | -0.99490 V | 19.9 and 30.1 mV | 418 s |
+| Sample 8 | 0.7 us | 15 | -0.99668 V | 21.7 and 28.3 mV | 312 s |
+
+At the published wait of 0.7 us every sample meets the row, and the margin is 17.6 mV, from sample 4 to -0.975 V.
+
+At 0.3 us the search at tt read code 16 one code lower than at 0.7 us, because VBB and the taps were still settling when the upper bits were read, and the trimmed level moved 8 mV towards -0.975 V. A wait between 0.3 and 0.7 us was not run, and the eight samples were not run at 0.3 us, so 0.7 us is the shortest wait shown to hold the row. The run at 0.3 us took 440 s of analysis time against 432 s at 0.7 us, so the cost of the bench is set by the regulated tail after the release, not by the wait.
+
+## 8. Implementation
 
 The trim search is taken through the stock OpenROAD-flow-scripts flow of the kit (platform sky130hd) by flow/run.sh, which `make flow` runs into build/flow. The settings are in flow/config.mk and the constraints in flow/constraint.sdc. They are listed below.
 
@@ -173,7 +194,7 @@ The port delays count from the mean clock arrival at the registers once the tree
 
 flow/flow_figures.py reads the figures from the flow's own files. The route violations are the last detailed-route count and the last antenna net count of 5_2_route.log, each raised to the router's own metric where that is larger. The slacks are the worst of the paths in 6_finish.rpt and of the finish metrics, which cover both corners.
 
-## 8. Results of the flow
+## 9. Results of the flow
 
 The figures below are from `signoff sim signoff/alsib.toml flow --out build/signoff/flow`, on the routed layout with parasitics extracted by the flow's OpenRCX step. A run of the same flow by hand took 75 s of wall time on two threads. Sign-off's own timing of the layout was not run.
 
@@ -187,9 +208,9 @@ The figures below are from `signoff sim signoff/alsib.toml flow --out build/sign
 
 The sar bench gave failures = 0, codes_found = 32 and reset_unknowns = 0 in `signoff sim signoff/alsib.toml sar --out build/signoff/sar`.
 
-## 9. Problems met
+## 10. Problems met
 
-Force stepped at time 0. The first bench stepped the force from 0 V at time 0 and started the search 0.76 us later, as the 1 kOhm into 100 pF settling suggests. On a copy of the signoff deck with every cell as a schematic, cut at 2.9 us, the search found code 14, against code 16 with the force on from the operating point. The divider's speed-up capacitors hold the taps about 5 mV off for some microseconds after a 1 V step on VBB, while the 0.7 us wait covers only VBB itself. A direct ngspice run of the divider schematic alone at tt, with VBB stepped from 0 to -1 V through 1 kOhm into 100 pF, left tap 16 off by 5.2 mV at 1 us, 2.3 mV at 5 us and 0.3 mV at 15 us. The bench now applies the force from the operating point, which stands for a tester that holds the force for at least 15 us before the search.
+Force stepped at time 0. The first bench stepped the force from 0 V at time 0 and started the search 0.76 us later, as the 1 kOhm into 100 pF settling suggests. On a copy of the signoff deck with every cell as a schematic, cut at 2.9 us, the search found code 14, against code 16 with the force on from the operating point. The divider's speed-up capacitors hold the taps about 5 mV off for some microseconds after a 1 V step on VBB, while the 0.7 us wait covers only VBB itself. A direct ngspice run of the divider schematic alone at tt, with VBB stepped from 0 to -1 V through 1 kOhm into 100 pF, left tap 16 off by 5.2 mV at 1 us, 2.3 mV at 5 us and 0.3 mV at 15 us. The bench then applied the force from the operating point, which hid the published procedure's fault, because no run stepped the force and waited only 0.7 us. The bench now steps the force from VBB's level with EN low, and the divider's body compensation settles the taps in time (Section 7).
 
 Reset from time 0. With reset low from time 0, Icarus saw no falling edge, and TRIM stayed unknown (0.9 V from the output bridge) until the first clock edge at 10 ns. The bench now lowers reset at 1 ns.
 
