@@ -63,7 +63,7 @@ The figures at each corner are listed below, before and after the body compensat
 
 The design before the change missed the step row at every corner once the whole selector and the comparator loaded the taps, which the former bench (one level of switches) did not show. The settling of VBB is now met at tt only, and the settling of VREF is missed at every corner (Section 5). One run of the bench took 144 to 160 s of ngspice analysis time per corner.
 
-The untrimmed level at code 16 was run again on the changed divider with `signoff sim signoff/alsib.toml offset --corner tt,ss_m40_1v62,ff_85_1v98 --samples 0 -j 1 --out build/signoff/offset`, on the schematic. It gave -999.01 mV at tt, -998.53 mV at ss_m40_1v62 and -999.41 mV at ff_85_1v98, against -999.0, -998.5 and -999.4 mV before, so the capacitors do not move the trip. SIGMA_RESULT
+The untrimmed level at code 16 was run again on the changed divider with `signoff sim signoff/alsib.toml offset --corner tt,ss_m40_1v62,ff_85_1v98 --samples 0 -j 1 --out build/signoff/offset`, on the schematic. It gave -999.01 mV at tt, -998.53 mV at ss_m40_1v62 and -999.41 mV at ff_85_1v98, against -999.0, -998.5 and -999.4 mV before, so the capacitors do not move the trip. The sigma of the untrimmed level over the 30 fixed-seed samples at tt, from `signoff sim signoff/alsib.toml offset --corner tt --samples 30 -j 1 --out build/signoff/offset30`, is 12.93 mV against 10.8 mV before, within the row's 33.33 mV. The cause of the rise was not looked into.
 
 The speed-up capacitors sit on T[16] alone. Away from it, a tap lags a rising VBB while the body capacitance of the tap steps charges. In an offset run at tt with code 0 and the comparator removed, where VBB rises at 0.1 mV/ns, T[0] lay 1.0 to 1.6 mV below its DC value, which puts the trip of code 0 about 2 mV of level later than that of code 16 (Section 4 of the selector's note). That run was made before the body compensation was added and was not repeated.
 
