@@ -156,3 +156,43 @@ The first cut on the schematic was read against the specification and the plan, 
      - minor
      - None. N1 is 35 mV above VSS when the current of MP1 falls under 1 uA at ss_m40_1v62, which costs at most 6.9 uA, and the output current meets its row with more margin than that.
      - iout row at ss_m40_1v62, -40 and 85 C, on the extracted core
+
+4. Review of the built macro
+============================
+
+The macro as landed, with the pump drawn and extracted, was read against the specification and the plan, and two groups of short runs were made for it: the divider and selector with VBB stepped from 0 V to -1.000 V through 1 kOhm at the three corners, and the start-up bench on the extracted core cut at 1.4 us at tt and ss_m40_1v62. RB-4 and RB-5 were found by reading only. The last column names what covers each case now, and a case still open is listed in the pending list of signoff/alsib.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RB-1
+     - The published trim procedure waits 0.7 us after the force, while the taps settle over 4 to 7 us after a 1 V step, so the search ends one or two codes low and the part regulates near -0.976 V at tt. The trim bench forced VBB from the operating point and never ran the published procedure.
+     - serious
+     - The divider carries body-compensation capacitors (CK1 to CK14) and a load capacitor (C3), so a step of VBB settles within 0.01 to 2.73 mV of level 1 us after it. The trim bench starts from the operating point with EN low (VBB at +0.807 V at tt), closes the force at 1 ns and starts the search exactly the published wait later. The wait (0.7 us), the force and its resistance are set once, in spice/alsib_trim_procedure.spice, which the benches and the datasheet read.
+     - trim row and trim_found at tt; trim_mismatch over eight fixed-seed samples at tt with the published wait; own row divider_settle_vbb at every corner, which misses 2 mV at ss_m40_1v62 and ff_85_1v98 and stands in the pending list after three recorded attempts
+   * - RB-2
+     - On the supply-ramp start-up on the extracted core the transfer p-well reaches 0.526 V at ss_m40_1v62 at a 10 ps step, and N5 or N6 falls about 0.25 V below VBB.
+     - serious
+     - A weak switch D (MW1D and MW2D, 1/2 um) ties each transfer p-well to its main node while the other main driver is high, which bleeds off the lift that the deep n-well gives the well while VDD ramps. It costs about 2 uA of output current.
+     - own row pwell_ramp (pump alone on the start-up ramp, 10 ps step over 1.5 us) at every corner, with N5 and N6 below VBB printed beside it; the same bench at the crossings ss_m40_1v98 and ff_85_1v62; ``make pwell-ramp-macro`` compares the pump alone with the whole macro
+   * - RB-3
+     - The level rows read VBB 2.5 to 4 us after EN, while the taps still carry 6 to 10 mV of level error from the pump-down, so the level the switch sees in steady state is not what the rows read.
+     - moderate
+     - A steady-state run of the whole macro starts from the settled operating point and reads the highest VBB over 2 us of regulation. It runs inside the model bench, which compares the model with it.
+     - own row steady_level at every corner; locked row model_level against the steady level
+   * - RB-4
+     - The main drivers sit in one group, so P2 and P4 run about 200 um to C2 and C4 through single vias and the two half-period transfers are unequal.
+     - moderate
+     - None yet. The drivers move beside their capacitors when the pump is redrawn as two half arrays, with a current-density table in the pump note.
+     - pending until the two-array pump is drawn: its layout, iout and off-state charge at ss_m40_1v62 and ff_85_1v98
+   * - RB-5
+     - The trimmed level over mismatch is run at tt only, so no run shows how a mismatched part's comparator offset moves to the slow cold and fast hot corners.
+     - moderate
+     - The code that each of the eight fixed-seed samples finds at tt is committed as a generated table (``make trim-mismatch-codes``), and at each corner the whole macro regulates with its sample's code, which measures the trimmed level at the corner directly.
+     - own rows trim_mismatch_corners (ss_m40_1v62 and ff_85_1v98) and trim_mismatch_code (the tt search against the table); ``make trim-mismatch-30`` for 30 samples, recorded in the trim search's note
