@@ -218,9 +218,9 @@ Unknown-output check. The first reset check flagged known outputs as unknown on 
 
 Padding of the tie cell. The first flow passed the tie cell to set_placement_padding as a Liberty cell, and global placement stopped with DPL-0039 because -masters takes master names. flow/padding.tcl now names the master.
 
-## 10. Trimmed level over mismatch
+## 11. Trimmed level over mismatch
 
-### 10.1 Bench
+### 11.1 Bench
 
 benches/trim_mismatch.py is the trim_mismatch command bench. It runs one mismatch sample at one corner, in up to three ngspice runs that all include the same header, so every run draws the sample's own mismatch from its seed. The runs are listed below.
 
@@ -236,7 +236,7 @@ The tail is the steady deck of the model bench (note "alsib_model: real-number m
 
 ngspice draws the mismatch in the order in which it expands the instances. The search deck therefore keeps the whole macro's order (the clock buffer, then xdiv, xsel, xcomp and xctrl), and the pump comes last in the macro top, so the sense path draws the same values in both decks. The bench reads the threshold shift (delvto) of the comparator's input pair in the search and in the tail and fails where they differ. A scratch copy that placed one inverter ahead of the clock buffer drew 0.24 and 0.71 mV for seed 3, against 0.64 and -4.51 mV in the macro's order, so the check catches a change of order.
 
-### 10.2 Corners
+### 11.2 Corners
 
 A run at a corner gets only that corner's header, and benches share no results, so a run at ss_m40_1v62 cannot read the code that its sample's search found at tt. The code that each seed's search finds at tt is therefore committed in benches/trim_mismatch_codes.txt, which `make trim-mismatch-codes` generates from the eight tt runs. At ss_m40_1v62 and ff_85_1v98 the bench runs only the tail, with the committed code of its seed, and so measures the trimmed level at the corner directly. This includes each sample's trip shift from tt to the corner, as well as the shift of the pump and the loop. It is cheaper than the sum of a level at tt and a trip shift from two offset runs, and it needs no assumption that the two add. At tt the bench prints code_change, the difference between the code found and the committed one, so a stale table fails at tt.
 
@@ -252,9 +252,24 @@ The rows on this bench are listed below. Each runs the eight fixed-seed samples 
 
 `make trim-mismatch-30` runs the same over 30 samples at every corner, with its own table of codes in build/. It is a recorded run and not part of CI.
 
-### 10.3 Results
+### 11.3 Results
 
-The figures below are from `make trim-mismatch-codes` (tt) and `signoff sim signoff/alsib.toml trim_mismatch --corner ss_m40_1v62,ff_85_1v98 -j 2 --out build/signoff/trim-mismatch-corners`, with t_force_wait = 0.7 us. The pump is the extracted core, and the sense path is schematic. VBB sat at +0.807 V with EN low in every sample, so the force stepped by 1.81 V, and VBB was at -0.99643 V when each search started.
+The figures below are from `make trim-mismatch-codes MISMATCH_JOBS=4` (tt) and `signoff sim signoff/alsib.toml trim_mismatch --corner ss_m40_1v62,ff_85_1v98 -j 3 --out build/signoff/tmc`, with t_force_wait = 0.7 us and the divider with its body compensation and load capacitor (divider note, Section 5). The pump is the extracted core with switch D, and the sense path is schematic. VBB sat at +0.807 V with EN low in every sample, so the force stepped it by 1.81 V.
+
+| Seed | Code | tt (V) | ss_m40_1v62 (V) | ff_85_1v98 (V) |
+|---|---|---|---|---|
+| 1 | 17 | -0.99278 | -0.99358 | -1.01213 |
+| 2 | 17 | -0.99611 | -0.99679 | -1.00339 |
+| 3 | 16 | -1.00127 | -0.99701 | -1.00893 |
+| 4 | 16 | -0.99419 | -0.99556 | -0.99910 |
+| 5 | 18 | -0.99542 | -0.99613 | -1.02311 |
+| 6 | 19 | -0.99434 | -0.99591 | -1.00001 |
+| 7 | 17 | -0.99837 | -0.99293 | -0.99369 |
+| 8 | 15 | -1.00174 | -0.99625 | -1.00724 |
+
+Every sample meets -1.000 V +/- 25 mV at every corner. The least margin is 1.9 mV, from seed 5 at ff_85_1v98, whose trip moves by -27.7 mV from tt to that corner (Section 11.4). The codes are those of the trim bench's own eight samples at the same wait (Section 7).
+
+The runs before the divider's compensation are kept below for comparison. They used the same bench and wait with the divider as it was.
 
 | Seed | Code | tt (V) | ss_m40_1v62 (V) | ff_85_1v98 (V) |
 |---|---|---|---|---|
@@ -267,7 +282,7 @@ The figures below are from `make trim-mismatch-codes` (tt) and `signoff sim sign
 | 7 | 13 | -0.97363 | -0.97240 | -0.97618 |
 | 8 | 16 | -0.97636 | -0.97920 | -0.98453 |
 
-The rows trim_mismatch and trim_mismatch_corners are not met. Four samples lie above -0.975 V at tt and at ss_m40_1v62 (highest -0.96999 V), and one at ff_85_1v98 (-0.97291 V). The search found codes 12 to 16, and the levels lie high because the taps still lag after the step (Section 10.4). No sample lies below -1.025 V.
+With the divider as it was, the rows trim_mismatch and trim_mismatch_corners were not met. Four samples lie above -0.975 V at tt and at ss_m40_1v62 (highest -0.96999 V), and one at ff_85_1v98 (-0.97291 V). The search found codes 12 to 16, and the levels lie high because the taps still lag after the step (Section 11.4). No sample lies below -1.025 V.
 
 The level moved from tt to the corners by -2.8 to +2.2 mV at ss_m40_1v62 and by -31.1 to -0.1 mV at ff_85_1v98. Seed 5 moved by -31.1 mV at ff_85_1v98, against at most -8.6 mV for the others. Its bursts in the tail came at -0.976 V at tt and at -1.006 V at ff_85_1v98. The threshold shifts of the comparator's input pair differed from their tt values by the same -13.63 mV at ss_m40_1v62 and +13.63 mV at ff_85_1v98 in every sample, so each corner ran the same eight samples.
 
@@ -284,7 +299,7 @@ The tails' ripple reached 62.5 mV at ff_85_1v98 (seed 3, code 14). It is printed
 
 The 24 runs took 15.5 CPU-minutes at tt and 18.0 at the two other corners together, 33.5 in all. The search grows by about 20 s of CPU for each microsecond of t_force_wait.
 
-The 30-sample version was run once with `make trim-mismatch-30 MISMATCH_JOBS=2`, also with t_force_wait = 0.7 us, and took 119 CPU-minutes (61 minutes on two cores). Seeds 1 to 8 found the committed codes again (code_change = 0). The results are listed below.
+The 30-sample version was run once with `make trim-mismatch-30 MISMATCH_JOBS=2`, also with t_force_wait = 0.7 us and with the divider before its compensation, and took 119 CPU-minutes (61 minutes on two cores). Seeds 1 to 8 found the committed codes again (code_change = 0). The results are listed below.
 
 | Figure | tt | ss_m40_1v62 | ff_85_1v98 |
 |---|---|---|---|
@@ -313,8 +328,8 @@ A scratch copy of the project, not kept, started VBB at -1.000 V in place of vbb
 
 Each search found a code two to three steps higher than with the 0.7 us wait, and every level lies within -1.000 V +/- 25 mV at tt and ss_m40_1v62. At ff_85_1v98 seed 5 lies at -1.02552 V, 0.5 mV below the limit, because its trip moves by about -30 mV from tt to that corner with either wait. The level budget carries +/-8 mV of drift over corners, which came from parts without mismatch, so this sample shows that the drift of a mismatched part can be several times larger (ALSIB design review, "Review of the built macro", RB-5). Its cause was not found.
 
-### 10.4 Problems met
+### 11.4 Problems met
 
-Trimmed level above the limit with the published wait. In the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, note "alsib_model: real-number model of the macro", Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (ALSIB design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. Once a longer wait is published there, the table must be generated again with `make trim-mismatch-codes`. The search's CPU time then grows with the wait (Section 10.3).
+Trimmed level above the limit with the published wait. Before the divider's compensation, in the tt runs of `make trim-mismatch-codes`, four of the eight samples regulated above -0.975 V (highest -0.97160 V), and the corner runs of Section 10.3 showed the same. With EN low, VBB sits at +0.807 V, so the force steps it by 1.81 V. After the 0.7 us wait VBB itself was within 3.6 mV of the force. The levels lie 14 to 20 mV above the steady level of the committed code without mismatch (-0.99189 V at tt, note "alsib_model: real-number model of the macro", Section 4), about two steps, which is what a search gives while the divider's taps still lag the step (ALSIB design review, "Review of the built macro", RB-1). The cause is the wait in the published procedure, which is set in spice/alsib_trim_procedure.spice and is not changed by this bench. The divider's compensation of a VBB step (divider note, Section 5) settles the taps within the published wait, and the table was generated again with it (Section 11.3).
 
-Trimmed level below the limit at the fast corner. In the scratch copy with settled taps (Section 10.3), seed 5 regulated at -1.02552 V at ff_85_1v98 with the code 19 found at tt, where it lies at -0.99581 V. The same seed moved by -31.1 mV from tt to ff_85_1v98 with the 0.7 us wait as well, against at most -19.9 mV for the other 29 samples of the 30-sample run. The cause is a trip shift of this sample's comparator or divider at the fast corner, which was not located further. It is not fixed, and the row trim_mismatch_corners will miss by this sample once the wait is lengthened unless the shift is reduced.
+Trimmed level below the limit at the fast corner. In the scratch copy with settled taps (Section 11.3), seed 5 regulated at -1.02552 V at ff_85_1v98 with the code 19 found at tt, where it lies at -0.99581 V. The same seed moved by -31.1 mV from tt to ff_85_1v98 with the 0.7 us wait as well, against at most -19.9 mV for the other 29 samples of the 30-sample run. The cause is a trip shift of this sample's comparator or divider at the fast corner, which was not located further. It is not fixed. With the compensated divider and the 0.7 us wait, seed 5 finds code 18 and regulates at -1.02311 V at ff_85_1v98, within the row by 1.9 mV.
