@@ -228,10 +228,14 @@ datasheet:
 unit: sar-unit
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# every configuration in signoff/, the drawn pump first
+# Every configuration in signoff/, the drawn pump first. Four runs at a time
+# on this 8-core machine: at eight, the runs slowed each other by about 1.6
+# times and the CPU time rose with it.
+SIGNOFF_JOBS ?= 4
+
 test: netlist rtl unit layout
-	signoff run signoff/pump.toml
-	signoff run $(CONFIG)
+	signoff run signoff/pump.toml -j $(SIGNOFF_JOBS)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build

@@ -3,4 +3,4 @@
 * ----------------------------------------------------------------------------
 
 * code found by the trim search at tt, 27 C, without mismatch
-.param trim_code = 17
+.param trim_code = 16

@@ -91,7 +91,7 @@ The three attempts are listed below. Each is recorded in doc/records (divider_se
 
 Attempt 3 is kept. It meets the step row at every corner and settles a VBB step within 2.8 mV of level at every corner, against 12 to 15 mV before, which is what the trim force and the pump-down need. The VREF error grew from about 26 to 42 mV, because the charge that the VBB side no longer leaves on the tap now falls to a step of VREF. The row divider_settle_vref and the ss_m40_1v62 and ff_85_1v98 corners of divider_settle_vbb remain unmet.
 
-The price is paid at power-up. There VREF and VDD ramp and the pump then pulls VBB down, so the tap sees both steps. Before the change the two tails cancelled in part (+7.5 mV of tap after the force against -14.4 mV after the VREF step at tt), and the start-up bench's highest VBB 2.5 to 4 us after the ramp read -0.9824 V at tt in the sign-off run. With the VBB tail gone, `signoff sim signoff/alsib.toml startup --corner tt --samples 0` gave -0.9586 V with code 16 on the pins, outside the row startup_level (-1.025 to -0.975 V). The level in that window is still settling from the VREF step, and it reaches the trimmed level only after several time constants. With code 17, which the trim search now finds and which is committed, `signoff sim signoff/alsib.toml startup --corner tt,ss_m40_1v62,ff_85_1v98 -j 3` gave -0.9665 V at tt, -0.9687 V at ss_m40_1v62 and -0.9690 V at ff_85_1v98 (pump as its extracted core), so the row still misses by 6 to 8.5 mV and stands in the pending list. Only a smaller capacitance from the taps to fixed nodes (a selector that loads the taps less) can settle both steps.
+The price is paid at power-up. There VREF and VDD ramp and the pump then pulls VBB down, so the tap sees both steps. Before the change the two tails cancelled in part (+7.5 mV of tap after the force against -14.4 mV after the VREF step at tt), and the start-up bench's highest VBB 2.5 to 4 us after the ramp read -0.9824 V at tt in the sign-off run. With the VBB tail gone, `signoff sim signoff/alsib.toml startup --corner tt --samples 0` gave -0.9586 V with code 16 on the pins, outside the row startup_level (-1.025 to -0.975 V). The level in that window is still settling from the VREF step, and it reaches the trimmed level only after several time constants. With code 17, which the trim search found before switch D was added to the pump (the committed code is now 16, trim search note, Section 6), `signoff sim signoff/alsib.toml startup --corner tt,ss_m40_1v62,ff_85_1v98 -j 3` gave -0.9665 V at tt, -0.9687 V at ss_m40_1v62 and -0.9690 V at ff_85_1v98 (pump as its extracted core), so the row still misses by 6 to 8.5 mV and stands in the pending list. Only a smaller capacitance from the taps to fixed nodes (a selector that loads the taps less) can settle both steps.
 
 The divider as it was, without the compensation, was kept as the alternative and run through the eight-sample trim bench at tt with longer waits, (`signoff sim signoff/alsib.toml trim_mismatch --corner tt --samples 8 -j 4` in scratch copies of the project with t_force_wait changed, whose runs are not kept; the runs were stopped after four samples). Of the four samples that finished at each wait, a wait of 6 us gave -0.98495 to -0.98975 V and a wait of 10 us -0.98975 to -0.99350 V, against -0.99278 to -1.00174 V for the eight samples of the compensated divider at 0.7 us. That divider keeps the start-up level within its row, but it misses the immediate step row once the taps carry the real load (0.5336 to 0.5371), and a wait of 10 us adds about 3 CPU-minutes to each of the nine trim runs in CI. The compensated divider is kept, because the trim sets the level for the life of the part while the start-up error decays within some microseconds.
 

@@ -147,7 +147,7 @@ The figures below are from the trim bench of Section 5.2 at tt, 1.8 V and 27 C, 
 | Distance from -0.975 V and from -1.025 V | 12.2 and 37.8 mV | 23.8 and 26.2 mV | |
 | ngspice analysis time | 344 s | 432 s | |
 
-With EN low and no force, the divider current lifts VBB to +0.807 V, so the force moves VBB by 1.81 V. Before the change the taps still sat high when the search read them, and the search ended two codes low, as the review of the built macro found. After it, the search ends on code 17, one code above the code 16 found by the former bench, which applied the force from the operating point. The trip of code 16 lies within 1 mV of the forced level at tt (the offset bench puts it at -0.99901 V, and the divider current holds VBB about 1.5 mV above the force), so either code is a correct outcome, and the bench now finds 17. The committed code in spice/alsib_trim_code.spice was changed to 17 to follow the search.
+With EN low and no force, the divider current lifts VBB to +0.807 V, so the force moves VBB by 1.81 V. Before the change the taps still sat high when the search read them, and the search ended two codes low, as the review of the built macro found. After it, the search ends on code 17, one code above the code 16 found by the former bench, which applied the force from the operating point. The trip of code 16 lies within 1 mV of the forced level at tt (the offset bench puts it at -0.99901 V, and the divider current holds VBB about 1.5 mV above the force), so either code is a correct outcome. On the pump before switch D (pump note, Section 5.8) the bench found 17. With switch D the disabled pump passes a slightly different current into the force, and the sign-off run of .ci/run on a clean clone found code 16 and -0.99086 V. The committed code in spice/alsib_trim_code.spice is 16, so that it equals the code found.
 
 ## 7. Tap settling
 
