@@ -122,9 +122,10 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | Target | Action |
 |---|---|
 | `make pump CORNER=ss_m40_1v62` | Whole macro into 100 pF and 20 uA, 4 us of pump-down and regulation |
-| `make model CORNER=tt` | Block runs, the real-number model and the whole macro at one corner, with the model's level, ripple and pump-down beside the transistors' |
-| `make trim CORNER=tt SEED=7` | The tester's trim procedure on the whole macro, with the search in ngspice through d_cosim. SEED selects another draw of the rows that have samples. |
+| `make model CORNER=tt` | Block runs, the real-number model and the whole macro in steady regulation at one corner, with the model's level and ripple beside the transistors' |
+| `make trim CORNER=tt SEED=7` | The tester's trim procedure of the datasheet (Section 3.2) on the whole macro, from VBB's level with EN low, with the search in ngspice through d_cosim. SEED selects another draw of the rows that have samples. |
 | `make startup`, `make iout`, `make pwell`, `make pump_alone`, `make offset`, `make divider` | The other benches at one corner |
+| `make pwell_ramp CORNER=tt` | The transfer p-well of the pump alone on the start-up bench's supply ramp, at a 10 ps step |
 | `make layout` | Draws alsib_pump into build/layout/alsib_pump.gds |
 | `make extract CORNER=tt` | Draws the pump, runs its DRC, LVS and extracted output current through `signoff run signoff/pump.toml`, and then the pump bench on the extracted core at CORNER |
 | `make flow` | The trim search through the stock OpenROAD flow of sky130hd into build/flow |
@@ -132,6 +133,9 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 | `make model-codes`, `make model-spectrum`, `make model-mismatch` | Long runs of the model, recorded outside CI (Section 6) |
 | `make sar-gates` | The reset test and the bench around the model on the routed netlist of `make flow`, recorded outside CI |
 | `make offset-codes CORNER=tt` | Offset at codes 0, 16 and 31 without mismatch, recorded outside CI |
+| `make trim-mismatch-codes` | The eight mismatch samples' searches at tt, written into the committed table benches/trim_mismatch_codes.txt. It must be run again after any change to the trim procedure or the sense path. |
+| `make trim-mismatch-30` | The trimmed level of 30 mismatch samples at every corner, recorded outside CI |
+| `make pwell-ramp-macro CORNER=ss_m40_1v62` | The whole macro on the supply ramp at a 10 ps step, which the pump alone of `make pwell_ramp` stands for, recorded outside CI |
 | `make crossings`, `make enable-timing`, `make dnw-junction`, `make trim-mismatch` | The other recorded runs outside CI (Section 6) |
 | `make sar-unit` | Self-checking Icarus test of the trim search against an ideal comparator |
 | `make unit` | Tests of the project's measurement code, the datasheet generator and the trim search |
@@ -173,6 +177,10 @@ The same target runs the pump alone with the loop open, never gated, for 4 us at
 `make trim-mismatch` runs the trim bench at tt over 30 fixed-seed mismatch samples, each trimmed by its own search. It ran on the design before the pump was drawn, with the pump as its schematic. The codes found ran from 14 to 20 (sigma 1.69 codes), and the trimmed level from -0.99949 to -0.99236 V (sigma 2.33 mV), within -1.000 V +/- 25 mV for every sample. The 8-sample row of CI gives -0.9962 to -0.9904 V on the extracted core.
 
 The offset at codes 0, 16 and 31 (`make offset-codes CORNER=tt`) is recorded in the comparator note, Section 5.
+
+`make pwell-ramp-macro CORNER=ss_m40_1v62` ran the whole macro on the supply ramp at a 10 ps step (682 s of CPU), and read a transfer p-well forward bias of 0.481 V against 0.483 V for the pump alone of the pwell_ramp bench, so the bench of the pump alone stands for the macro (pump note, Section 5.8). Before switch D the two read 0.516 and 0.526 V. The whole macro reads N5 and N6 up to 30 mV deeper below VBB than the pump alone (0.272 against 0.244 V).
+
+`make trim-mismatch-30` ran once with the 0.7 us wait on the divider before its compensation, and took 119 CPU-minutes. 15 of the 30 samples regulated above -0.975 V at tt, which is the fault that the compensation mends (trim search note, Section 11.3). It was not run again on the compensated divider. Two longer waits on the divider before its compensation were run for four samples each in scratch copies of the project (divider note, Section 5): 6 us gave -0.98495 to -0.98975 V and 10 us -0.98975 to -0.99350 V at tt.
 
 The pump bench was also run with EN rising at 10 ns, the closing edge of the clock gate's latch (`make enable-timing`), on the design before the pump was drawn, with the pump as its schematic. It was not rerun on the extracted core. EN was taken at the rising edge of 20 ns at every corner, the first GCLK pulse rose at 30.4 ns (tt), 30.7 ns (ss_m40_1v62) and 30.4 ns (ff_85_1v98), and no GCLK pulse in the run was shorter than 10.0 ns. Level, ripple and burst length equal those of the normal run, and pump-down took 0.411, 0.594 and 0.312 us from EN.
 
