@@ -175,7 +175,7 @@ The macro as landed, with the pump drawn and extracted, was read against the spe
      - The published trim procedure waits 0.7 us after the force, while the taps settle over 4 to 7 us after a 1 V step, so the search ends one or two codes low and the part regulates near -0.976 V at tt. The trim bench forced VBB from the operating point and never ran the published procedure.
      - serious
      - The divider carries body-compensation capacitors (CK1 to CK14) and a load capacitor (C3), so a step of VBB settles within 0.01 to 2.73 mV of level 1 us after it. The trim bench starts from the operating point with EN low (VBB at +0.807 V at tt), closes the force at 1 ns and starts the search exactly the published wait later. The wait (0.7 us), the force and its resistance are set once, in spice/alsib_trim_procedure.spice, which the benches and the datasheet read.
-     - trim row and trim_found at tt; trim_mismatch over eight fixed-seed samples at tt with the published wait; own row divider_settle_vbb at every corner, which misses 2 mV at ss_m40_1v62 and ff_85_1v98 and stands in the pending list after three recorded attempts
+     - trim row and trim_found at tt; trim_mismatch over eight fixed-seed samples at tt with the published wait; own row divider_settle_vbb at every corner, which misses 2 mV at ss_m40_1v62 and ff_85_1v98 and stands in the pending list after three recorded attempts. The compensation leaves the tail of a VREF step uncancelled (own row divider_settle_vref, out of reach), so the own row startup_level, met before, now misses at every corner and stands in the pending list until the selector loads the taps less
    * - RB-2
      - On the supply-ramp start-up on the extracted core the transfer p-well reaches 0.526 V at ss_m40_1v62 at a 10 ps step, and N5 or N6 falls about 0.25 V below VBB.
      - serious
