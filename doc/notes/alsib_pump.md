@@ -169,7 +169,7 @@ The start-up bench of the whole macro carries the same stress and junction probe
 
 The run takes 255 s of CPU.
 
-The 0.1 ns step of the start-up bench reads the well up to 67 mV low, so the p-well on the ramp is judged by the pwell_ramp bench at 10 ps (Section 5.8). With switch D the start-up bench on the extracted core (`signoff sim signoff/alsib.toml startup --corner CORNER -j 1`, one corner at a time) gave the figures below.
+The 0.1 ns step of the start-up bench reads the well up to 67 mV low, so the p-well on the ramp is judged by the pwell_ramp bench at 10 ps (Section 5.8). With switch D the start-up bench on the extracted core (`signoff sim signoff/alsib.toml startup --corner CORNER -j 1`, one corner at a time) gave the figures below. These runs held the divider before its body compensation and code 16. With the compensated divider the start-up level moves above -0.975 V (divider note, Section 5), and the figures of the sign-off run are in the README.
 
 | Figure | tt | ss_m40_1v62 | ff_85_1v98 |
 |---|---|---|---|
