@@ -157,20 +157,22 @@ The make targets are listed below. CORNER is one of tt, ss_m40_1v62 and ff_85_1v
 
 ## 6. Recorded runs outside CI
 
-Each block's shortest bench was run once at the corners where the specification's ranges cross, with `make crossings` (configuration benches/crossings.toml, pump as its extracted core, sense blocks as schematics). Every figure met its row there, and the results are listed below. The passive corner is named after the transistor corner (rc_high is res and cap high).
+Each block's shortest bench was run once at the corners where the specification's ranges cross, with `signoff sim benches/crossings.toml iout iout_offstate pwell divider offset -j 2` (the first line of `make crossings`; configuration benches/crossings.toml, pump as its extracted core with switch D, sense blocks as schematics with the compensated divider). Every figure met its row there, and the results are listed below. The passive corner is named after the transistor corner (rc_high is res and cap high). The step of tap 16 at ff_85_1v98_rc_low meets its row by 0.00007.
 
 | Figure | ss_m40_1v98 | ff_85_1v62 | ss_m40_1v62_rc_high | ss_m40_1v98_rc_high | ff_85_1v98_rc_low | Limit |
 |---|---|---|---|---|---|---|
-| iout_ua (uA) | 174.6 | 121.0 | 118.6 | 222.5 | 171.9 | at least 80 |
-| offstate_pct (%) | 0.0000005 | 0.421 | 0.0000037 | 0.0000003 | 0.104 | at most 5 |
-| n56_over_vdd_v (V) | 0.403 | 0.223 | 0.229 | 0.518 | 0.382 | at least 0 |
-| vdev_max_v, iout bench (V) | 4.68 | 4.03 | 4.06 | 4.74 | 4.64 | at most 5.5 |
-| pwell_fwd_v, pwell bench at 10 ps (V) | 0.475 | 0.390 | 0.445 | 0.472 | 0.418 | at most 0.5 |
-| current_ua, divider (uA) | 1.86 | 1.28 | 1.39 | 1.39 | 1.71 | at most 2 |
-| step_ratio, divider | 0.5428 | 0.5492 | 0.5488 | 0.5487 | 0.5431 | 0.5396 to 0.5505 |
-| level_mv, code 16, no mismatch (mV) | -998.6 | -999.3 | -997.1 | -997.2 | -998.8 | -1025 to -975 |
+| iout_ua (uA) | 173.0 | 118.6 | 117.1 | 220.8 | 169.1 | at least 80 |
+| offstate_pct (%) | 0.0000003 | 0.403 | 0.0000029 | 0.0000002 | 0.095 | at most 5 |
+| n56_over_vdd_v (V) | 0.381 | 0.214 | 0.217 | 0.502 | 0.362 | at least 0 |
+| vdev_max_v, iout bench (V) | 4.67 | 4.03 | 4.06 | 4.73 | 4.63 | at most 5.5 |
+| pwell_fwd_v, pwell bench at 10 ps (V) | 0.487 | 0.386 | 0.446 | 0.470 | 0.427 | at most 0.5 |
+| current_ua, divider (uA) | 1.86 | 1.29 | 1.39 | 1.39 | 1.72 | at most 2 |
+| step_ratio, divider | 0.5444 | 0.5492 | 0.5487 | 0.5487 | 0.5397 | 0.5396 to 0.5505 |
+| level_mv, code 16, no mismatch (mV) | -998.6 | -999.3 | -999.1 | -999.2 | -998.8 | -1025 to -975 |
 
-The same target runs the pump alone with the loop open, never gated, for 4 us at ss_m40_1v98_rc_high on the extracted core, where VBB is pumped deepest. VBB settles at -1.610 V, and the highest g5v0d10v5 device voltage is 5.322 V against 5.5 V (row device_voltage_open). The 1.8 V drivers reach 2.039 V there (lv_max_v, the driver row out of reach).
+The transfer p-well on the supply ramp (pwell_ramp bench, pump alone, 10 ps step) read 0.493 V at ss_m40_1v98 and 0.352 V at ff_85_1v62, against 0.5 V (`signoff sim benches/crossings.toml pwell_ramp --corner ss_m40_1v98,ff_85_1v62`, pump note, Section 5.8).
+
+The same target runs the pump alone with the loop open, never gated, for 4 us at ss_m40_1v98_rc_high on the extracted core, where VBB is pumped deepest. That run was made before switch D and was not repeated. VBB settles at -1.610 V, and the highest g5v0d10v5 device voltage is 5.322 V against 5.5 V (row device_voltage_open). The 1.8 V drivers reach 2.039 V there (lv_max_v, the driver row out of reach).
 
 `make dnw-junction` drives the kit's diode_pw2dn of one transfer well (160 um2) in periodic reverse bias for 10 periods, with the trapezoidal method at 0.05 and 0.02 ns, at reltol 1e-4 and with Gear integration. At ss_m40_1v98 and ff_85_1v62 every run returned between 0.00053 and 0.00060 fC of net charge, the junction's reverse leakage, so the model conserves charge (pump note, Section 6).
 
