@@ -16,43 +16,54 @@ ALSIB is a negative gate-bias generator for the antenna switch of a 2.4 GHz radi
 
 ## 1. Results
 
-The pump is drawn (layout/alsib_pump.tcl), and every bench that holds it simulates its extracted core, with the wiring and well capacitance that Magic extracts. The divider, selector, comparator and regulation logic are simulated from their schematics. Every figure below comes from `signoff run signoff/alsib.toml` as `make test` runs it, the check that CI makes, on the design as committed, unless the row names another run. The source column says whether a figure comes from a bench that holds the extracted core, from schematics alone, from the real-number model, or from the trim logic. signoff marks the rows of the extracted core "met on the schematic" because the sense blocks in the same run are schematics, while the netlist of each run (cells.spice in its folder) holds alsib_pump as extracted by Magic. A dash marks a corner at which the row is not run.
+The pump is drawn (layout/alsib_pump.tcl), and every bench that holds it simulates its extracted core, with the wiring and well capacitance that Magic extracts. The divider, selector, comparator and regulation logic are simulated from their schematics. Every figure below comes from `signoff run signoff/alsib.toml` in the run of `.ci/run` on a clean clone of commit b38d824, the check that CI makes, unless the row names another run. The source column says whether a figure comes from a bench that holds the extracted core, from schematics alone, from the real-number model, or from the trim logic. signoff marks the rows of the extracted core "met on the schematic" because the sense blocks in the same run are schematics, while the netlist of each run (cells.spice in its folder) holds alsib_pump as extracted by Magic. A dash marks a corner at which the row is not run.
 
 | Row | Limit | Source | tt | ss_m40_1v62 | ff_85_1v98 |
 |---|---|---|---|---|---|
 | Regulates (function_tt, function) | 1 | extracted core | 1 | 1 | 1 |
-| Level, least negative point of VBB, code 16 (V) | -1.025 to -0.975 | extracted core | -1.0014 | -0.9983 | -0.9976 |
-| Ripple (mV) | at most 60 (stretch 30) | extracted core | 30.6 | 22.2 | 51.3 |
-| Pump-down, 0 to -0.900 V (us) | at most 2 | extracted core | 0.409 | 0.638 | 0.308 |
-| Supply power, 20 uA load (uW) | at most 200 | extracted core | 113.5 | - | - |
-| Output current at -1.000 V, -40 and 85 C (uA) | at least 80 | extracted core | - | 93.37 and 89.56 | - |
-| Model level against the transistors (mV) | at most 8 | model and extracted core | 2.22 | 2.33 | 3.89 |
-| Model level, beside the transistors' (V) | | model | -1.0036 | -1.0006 | -1.0015 |
-| Model ripple, beside the transistors' (mV) | | model | 26.1 | 20.5 | 41.4 |
-| Model pump-down, beside the transistors' (us) | | model | 0.405 | 0.595 | 0.305 |
-| N5 and N6 above VDD, lower high level (V) | at least 0 | extracted core | 0.319 | 0.134 | 0.498 |
-| Start-up, supplies ramped over 1 us (us) | at most 3 | extracted core | 1.27 | 1.65 | 1.08 |
-| Highest VBB 2.5 to 4 us after the ramp starts (V) | -1.025 to -0.975 | extracted core | -0.9824 | -0.9844 | -0.9898 |
-| Trimmed level, search through d_cosim (V) | -1.025 to -0.975 | extracted core | -0.9919 (code 16) | - | - |
-| Trimmed level, 8 mismatch samples, each searched (V) | -1.025 to -0.975 | extracted core | -0.9962 to -0.9904 | - | - |
-| Untrimmed level, sigma of 30 mismatch samples (mV) | at most 33.33 | schematic | 10.8 | - | - |
+| Level, least negative point of VBB 2.5 to 4 us after EN, code 16 (V) | -1.025 to -0.975 | extracted core | -0.9915 | -0.9925 | -0.9957 |
+| Steady level, least negative point over 2 us from the settled operating point (V) | -1.025 to -0.975 | extracted core | -0.9917 | -0.9913 | -0.9963 |
+| Ripple (mV) | at most 60 (stretch 30) | extracted core | 30.7 | 19.9 | 43.0 |
+| Pump-down, 0 to -0.900 V (us) | at most 2 | extracted core | 0.410 | 0.649 | 0.308 |
+| Supply power, 20 uA load (uW) | at most 200 | extracted core | 115.8 | - | - |
+| Output current at -1.000 V, -40 and 85 C (uA) | at least 80 | extracted core | - | 91.77 and 87.63 | - |
+| Model level against the steady level (mV) | at most 8 | model and extracted core | 1.34 | 1.07 | 2.12 |
+| Model level, beside the steady level (V) | | model | -0.9930 | -0.9923 | -0.9942 |
+| Model ripple, beside the transistors' 30.5, 20.1 and 43.9 mV in the steady run (mV) | | model | 29.9 | 19.1 | 39.3 |
+| N5 and N6 above VDD, lower high level (V) | at least 0 | extracted core | 0.309 | 0.118 | 0.483 |
+| Start-up, supplies ramped over 1 us (us) | at most 3 | extracted core | 1.28 | 1.67 | 1.08 |
+| Highest VBB 2.5 to 4 us after the ramp starts (V) | -1.025 to -0.975 | extracted core | -0.9580 | -0.9607 | -0.9640 |
+| Trimmed level, published procedure through d_cosim (V) | -1.025 to -0.975 | extracted core | -0.9909 (code 16) | - | - |
+| VBB with EN low before the force (V) | | extracted core | +0.807 | - | - |
+| Trimmed level, 8 mismatch samples, each searched at tt (V) | -1.025 to -0.975 | extracted core | -1.0017 to -0.9928 | -0.9970 to -0.9929 | -1.0231 to -0.9937 |
+| Code of each sample's search against its committed code | 0 | schematic sense path | 0 | - | - |
+| Untrimmed level, sigma of 30 mismatch samples (mV) | at most 33.33 | schematic | 12.9 | - | - |
 | Untrimmed level at code 16, no mismatch (mV) | -1025 to -975 | schematic | -999.0 | -998.5 | -999.4 |
-| Divider current, VBB at -1.02 V (uA) | at most 2 | schematic | 1.52 | 1.86 | 1.28 |
-| Tap step against 0.545 of a VBB step | 0.5396 to 0.5505 | schematic | 0.5431 | 0.5428 | 0.5492 |
-| Highest g5v0d10v5 device voltage (V) | at most 5.5 | extracted core | 4.40 | 4.03 | 4.75 |
-| Highest 1.8 V driver voltage against a rail, over VDD | at most 1 | extracted core | 1.031 | 1.041 | 1.032 |
-| Transfer p-well forward bias, 10 ps step (V) | at most 0.5 | extracted core | 0.429 | 0.453 | 0.418 |
+| Divider current, VBB at -1.02 V (uA) | at most 2 | schematic | 1.52 | 1.86 | 1.30 |
+| Tap step against 0.545 of a VBB step | 0.5396 to 0.5505 | schematic | 0.5472 | 0.5440 | 0.5490 |
+| Level error of tap 16 1 us after a VBB force from 0 V (mV) | at most 2 | schematic | 0.01 | 2.34 | 2.73 |
+| Level error of tap 16 1 us after a VREF step from 0 V (mV) | at most 2 | schematic | 41.9 | 42.2 | 41.1 |
+| Highest g5v0d10v5 device voltage (V) | at most 5.5 | extracted core | 4.34 | 4.00 | 4.71 |
+| Highest 1.8 V driver voltage against a rail, over VDD | at most 1 | extracted core | 1.030 | 1.039 | 1.032 |
+| Transfer p-well forward bias, pump-down, 10 ps step (V) | at most 0.5 | extracted core | 0.436 | 0.463 | 0.411 |
+| Transfer p-well forward bias, supply ramp, 10 ps step (V) | at most 0.5 | extracted core | 0.417 | 0.483 | 0.379 |
 | Longest burst in regulation (periods) | at most 1 | extracted core | 1 | 1 | 1 |
-| Charge through switches that should be off, -40 and 85 C (%) | at most 5 | extracted core | - | 0.000005 and 0.063 | - |
+| Charge through switches that should be off, -40 and 85 C (%) | at most 5 | extracted core | - | 0.000003 and 0.057 | - |
 | Trim search bench around the model: failures, codes found | 0, at least 32 | trim logic in Icarus | 0, 32 | - | - |
 | Unknown outputs after reset | 0 | trim logic in Icarus | 0 | - | - |
 | Trim logic through the stock OpenROAD flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | sky130hd, slow and fast, 5% derate | 0, 4.21, 0.28 | - | - |
 
-Every row is met except the driver row, whose limit is VDD itself. Each pump driver carries the charge that its capacitor passes while the driver holds its level, so its output leaves the rail by that current times its on-resistance. Three larger drivers were simulated, and the largest, at eight times the drive, still went 16 mV beyond the rail and lifted the transfer p-well over its limit (pump note, Section 7.1). The row therefore stands in `signoff/pending` as out of reach with its three records, and the verdict of signoff/alsib.toml is SIGNOFF OPEN.
+Every locked row of the specification is met at every corner. Four own rows are not, and each stands in `signoff/pending`, so the verdict of signoff/alsib.toml is SIGNOFF OPEN.
 
-The drawn pump is also judged alone by `signoff run signoff/pump.toml`, which CI runs first: zero DRC errors in KLayout and Magic, an LVS match of 294 devices and the four ports, and the output current of the extracted netlist at ss_m40_1v62 (93.35 uA at -40 C and 89.56 uA at 85 C). Its verdict is SIGNOFF PASS.
+- The driver row, whose limit is VDD itself, is out of reach. Each pump driver carries the charge that its capacitor passes while the driver holds its level, so its output leaves the rail by that current times its on-resistance. Three larger drivers were simulated, and the largest, at eight times the drive, still went 16 mV beyond the rail and lifted the transfer p-well over its limit (pump note, Section 7.1).
+- The two settling rows of the divider are out of reach. About 0.3 pF from the selector tree to fixed nodes leaves charge on tap 16 after any step, and that charge decays over about 5 us. It can be cancelled for a step of VBB or of VREF, but not for both. The divider now cancels it for VBB (the trim force and the pump-down), with body-compensation capacitors and a load capacitor, and three recorded attempts did not meet both rows (divider note, Section 5).
+- The start-up level is the price of that choice. At power-up VREF ramps too, and its tail now holds the level 11 to 17 mV above -0.975 V at 2.5 to 4 us, where the two tails used to cancel in part (-0.9824 V at tt before). The level reaches its steady value after several time constants. A selector that loads the taps less is the fix for both.
 
-Four planted faults are caught in CI, each a patch in tests/faults applied to a copy of the project. C5 drawn with its plates swapped is refused by LVS. C1 and C2 drawn at 24 um give 31.5 uA and fail the output-current row. The eight lower divider units entered 246.40 um long in place of 236.40 um move the trip level, which feeds the model, to -1039 mV and fail the untrimmed level row. The trim search without its final increment fails its bench around the model with 147 misses.
+The trim procedure of the datasheet (Section 3.2) is now what the trim bench runs. VBB starts from its level with EN low (+0.807 V at tt), the force steps at 1 ns and the search starts 0.7 us later. Before the divider's compensation this procedure ended one or two codes low, and half of 30 mismatch samples regulated above -0.975 V at tt (trim search note, Section 11.3).
+
+The drawn pump is also judged alone by `signoff run signoff/pump.toml`, which CI runs first: zero DRC errors in KLayout and Magic, an LVS match of 296 devices and the four ports, and the output current of the extracted netlist at ss_m40_1v62 (91.75 uA at -40 C and 87.63 uA at 85 C). Its verdict is SIGNOFF PASS. Switch D, added to each transfer p-well against the lift of its deep n-well on a supply ramp, costs about 2 uA of it (pump note, Section 5.8).
+
+Four planted faults are caught in CI, each a patch in tests/faults applied to a copy of the project. C5 drawn with its plates swapped is refused by LVS. C1 and C2 drawn at 24 um fail the output-current row. The eight lower divider units entered 246.40 um long in place of 236.40 um move the trip level, which feeds the model, and fail the untrimmed level row. The trim search without its final increment fails its bench around the model. CI reports only that each fault was caught.
 
 The plot below is the pump bench at each corner on the extracted core, drawn by `make datasheet` from the sign-off run. The loop has no linear amplifier. It is a pulse-skipping regulator, so its stability is its limit cycle, which the function, ripple and burst-length rows bound at every corner.
 
@@ -62,24 +73,24 @@ The layout is shown below, drawn by doc/plots/plot_layout.py from build/layout/a
 
 ![Layout of alsib_pump](doc/plots/alsib_pump_layout.png)
 
-The time of each bench in the sign-off run of `make test` is listed below, from the times at which each run's log was opened and last written. Each ngspice run is single-threaded, so its wall time stands for its CPU time, and the model bench runs up to three ngspice processes at once. `make test` took 30 min 1 s of wall time and about 203 CPU-min on 8 cores in the working tree. The aim of 15 minutes is not met, and the specification's aim of 30 minutes is only just met. The trim bench takes 40% of the CPU time.
+`.ci/run` on a clean clone of commit b38d824 with HOME unset passed in 2095 s (34 min 55 s) of wall time, with signoff/pump.toml at SIGNOFF PASS and signoff/alsib.toml at SIGNOFF OPEN. `make test` runs four sign-off runs at a time (SIGNOFF_JOBS), because at eight the runs slowed each other by about 1.6 times. The whole of `.ci/run` used 141.4 CPU-minutes (8415 s of user and 68 s of system time, from /usr/bin/time), within the budget of 150 but above the aim of 120. Two other ngspice runs shared the machine for about 20 minutes of it. The aim of 15 minutes of wall time is not met. The time of each bench in that run is listed below, from the times at which each run's log was opened and last written. Each ngspice run is single-threaded, so its wall time stands for its CPU time, except that the model bench runs up to three ngspice processes at once and counts less than it uses.
 
 | Bench | Runs | Each (s) | In all (CPU-min) |
 |---|---|---|---|
-| trim | tt and 8 mismatch samples, extracted core | 504 to 606 | 81.9 |
-| model | 3 corners: block runs, the model and the whole macro | 618 to 643 | 31.4 |
-| offset | 30 samples at tt and 3 corners without mismatch | 35 to 111 | 26.5 |
-| pump | 3 corners, extracted core | 387 to 402 | 19.7 |
-| startup | 3 corners, extracted core | 380 to 403 | 19.5 |
-| iout | tt, ff_85_1v98 and ss_m40_1v62 at -40, 85 and its own -40 C, extracted core | 46 to 145 | 8.3 |
-| pwell | 3 corners, extracted core | 142 to 184 | 8.1 |
-| iout_offstate | ss_m40_1v62 at -40 and 85 C, extracted core | 125 to 126 | 4.2 |
-| flow | once | 165 | 2.8 |
-| sar | once | 7 | 0.1 |
-| divider | 3 corners | 1 | 0.1 |
-| signoff/pump.toml | DRC, LVS, extraction, iout at 2 temperatures and the 2 faults | 48 for spec, 49 for faults | about 2 |
-
-`.ci/run` on a clean clone of commit 6e7c61d with an empty HOME passed in 1540 s (25 min 40 s) of CI wall time, against the aim of 15 minutes, which is not met. There signoff/pump.toml ended SIGNOFF PASS, and signoff/alsib.toml ended SIGNOFF OPEN with the out-of-reach driver row as its only failing item. Its figures equal those of the `make test` run above.
+| trim_mismatch | 8 samples at each corner: search on the sense path at tt, regulated tail on the whole macro | 56 to 163 | 37.2 |
+| offset | 30 samples at tt and 3 corners without mismatch | 31 to 55 | 20.2 |
+| startup | 3 corners, extracted core | 244 to 248 | 12.3 |
+| pump | 3 corners, extracted core | 228 to 234 | 11.6 |
+| pwell_ramp | 3 corners, pump alone, extracted core, 10 ps step | 224 to 231 | 11.4 |
+| model | 3 corners: block runs, the model and the steady run of the whole macro | 201 to 222 | 10.5 |
+| divider | 3 corners, five copies of the sense path | 141 to 174 | 7.8 |
+| trim | tt, the published procedure on the whole macro | 342 | 5.7 |
+| iout | tt, ff_85_1v98 and ss_m40_1v62 at -40, 85 and its own -40 C, extracted core | 44 to 56 | 4.2 |
+| pwell | 3 corners, extracted core | 43 to 49 | 2.3 |
+| flow | once | 121 | 2.0 |
+| iout_offstate | ss_m40_1v62 at -40 and 85 C, extracted core | 53 to 54 | 1.8 |
+| sar | once | 5 | 0.1 |
+| signoff/pump.toml | DRC, LVS, extraction, iout at 2 temperatures and the 2 faults | 49 for spec, 48 for faults | about 2 |
 
 ## 2. Set-up
 
@@ -172,11 +183,11 @@ Each block's shortest bench was run once at the corners where the specification'
 
 The transfer p-well on the supply ramp (pwell_ramp bench, pump alone, 10 ps step) read 0.493 V at ss_m40_1v98 and 0.352 V at ff_85_1v62, against 0.5 V (`signoff sim benches/crossings.toml pwell_ramp --corner ss_m40_1v98,ff_85_1v62`, pump note, Section 5.8).
 
-The same target runs the pump alone with the loop open, never gated, for 4 us at ss_m40_1v98_rc_high on the extracted core, where VBB is pumped deepest. That run was made before switch D and was not repeated. VBB settles at -1.610 V, and the highest g5v0d10v5 device voltage is 5.322 V against 5.5 V (row device_voltage_open). The 1.8 V drivers reach 2.039 V there (lv_max_v, the driver row out of reach).
+The same target runs the pump alone with the loop open, never gated, for 4 us at ss_m40_1v98_rc_high on the extracted core, where VBB is pumped deepest. With switch D, `signoff sim benches/crossings.toml pump_alone --corner ss_m40_1v98_rc_high --at t_stop=4u` gave VBB at -1.589 V at 4 us and a highest g5v0d10v5 device voltage of 5.289 V against 5.5 V (row device_voltage_open). The 1.8 V drivers reach 2.039 V there (lv_max_v, the driver row out of reach).
 
 `make dnw-junction` drives the kit's diode_pw2dn of one transfer well (160 um2) in periodic reverse bias for 10 periods, with the trapezoidal method at 0.05 and 0.02 ns, at reltol 1e-4 and with Gear integration. At ss_m40_1v98 and ff_85_1v62 every run returned between 0.00053 and 0.00060 fC of net charge, the junction's reverse leakage, so the model conserves charge (pump note, Section 6).
 
-`make trim-mismatch` runs the trim bench at tt over 30 fixed-seed mismatch samples, each trimmed by its own search. It ran on the design before the pump was drawn, with the pump as its schematic. The codes found ran from 14 to 20 (sigma 1.69 codes), and the trimmed level from -0.99949 to -0.99236 V (sigma 2.33 mV), within -1.000 V +/- 25 mV for every sample. The 8-sample row of CI gives -0.9962 to -0.9904 V on the extracted core.
+`make trim-mismatch` runs the trim bench at tt over 30 fixed-seed mismatch samples, each trimmed by its own search. It ran on the design before the pump was drawn, with the pump as its schematic and with the former bench, whose force was on from the operating point, so it did not run the published procedure. The codes found ran from 14 to 20 (sigma 1.69 codes), and the trimmed level from -0.99949 to -0.99236 V (sigma 2.33 mV). It was not run again with the published procedure, which `make trim-mismatch-30` covers.
 
 The offset at codes 0, 16 and 31 (`make offset-codes CORNER=tt`) is recorded in the comparator note, Section 5.
 
